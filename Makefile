@@ -3,21 +3,48 @@
 # ---------------------------------------------------------------------------
 PYTHON ?= python3
 BUILD  := build
+CONFIG := signoff/bolmira.toml
 
-.PHONY: all test signoff bridge pending clean
+.PHONY: all setup test signoff bridge bridge-long pending clean
 
 all:
 
 include $(sort $(wildcard make/*.mk))
 
 # ---------------------------------------------------------------------------
+# Python packages
+# ---------------------------------------------------------------------------
+setup: $(BUILD)/setup.stamp
+
+$(BUILD)/setup.stamp: requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@mkdir -p $(BUILD)
+	@touch $@
+
+# ---------------------------------------------------------------------------
+# Main job: the bridge bench at the typical corner, both ranges
+# ---------------------------------------------------------------------------
+bridge: setup all
+	signoff sim $(CONFIG) bridge --corner tt --samples 0
+
+# Conversions of 4096 CLK periods, as the ADC runs them, at the typical corner.
+# One range takes about three hours, so this is not part of sign-off.
+bridge-long: setup all
+	signoff sim $(CONFIG) bridge --corner tt --samples 0 --at conv_clocks=4096 --at range_select=0
+	$(PYTHON) -m measure.bridge $(BUILD)/signoff/bolmira.sim.bridge/spec/bridge/*/bridge.dat \
+	    --range-select 0 --half-period 20e-6 --halves 128 --lead 0.2e-6 --baseline 0 --step 2
+
+# ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
-test: all
+test: setup all
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory signoff
 
+# signoff's exit status decides, after the pending list is printed.
 signoff: all
-	signoff run signoff/bolmira.toml
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	echo; echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
 
 pending:
 	@cat signoff/pending

@@ -1,0 +1,45 @@
+* noise: input-referred density at the chopping frequency, range H
+* ---------------------------------------------------------------------------
+* noise.sp    Input noise from .noise with the choppers held
+* ---------------------------------------------------------------------------
+* ngspice has no periodic noise analysis, so the chopped amplifier is
+* estimated by the unchopped one in chopper phase 0 at 25 kHz. The bridge
+* arms are part of the figure.
+
+.include spice/cfia.spice
+.include benches/fixture.spice
+.include benches/nodeset_cfia.spice
+
+Vdd     vdd_source  0    {vdd}
+Rdd     vdd_source  vdd  1
+Cdecap  vdd         0    1n
+Vlogic  vdd_logic   0    {vdd_logic}
+Ibias   vdd         ibias {2u*bias_scale}
+
+Vsig    vsig 0 dc 0 ac 1
+XBRIDGE vdd 0 inp inn vsig fixture_bridge
+
+Rchop   chop   0  1k
+Rdem    dem    0  1k
+Rrange  range  0  1k
+Ren     vdd_logic en 1k
+
+XDUT vdd 0 vdd_logic inp inn outp outn ibias chop dem range en cfia
+
+Vref    ref     0 {vdd/2}
+Vtrack  track   0 1
+Vreset  reset   0 0
+XADCP outp vdd 0 ref track reset fixture_adc
+XADCN outn vdd 0 ref track reset fixture_adc
+
+.options reltol=1e-4
+
+.control
+noise v(outp,outn) vsig lin 1 25k 25k
+setplot noise1
+let density = inoise_spectrum*1e9
+let output_density = onoise_spectrum*1e9
+echo "density_h_nv = $&density"
+echo "# output density $&output_density nV/rtHz"
+.endc
+.end

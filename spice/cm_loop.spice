@@ -1,0 +1,34 @@
+* ---------------------------------------------------------------------------
+* cm_loop.spice    Output common-mode amplifier and VDD/2 reference
+* ---------------------------------------------------------------------------
+* The sense device is one fifth of the reference device, so at balance it
+* carries one sixth of the tail. With both outputs high it takes the whole
+* tail, and the controlled sources rise from 4 uA to 24 uA each, which lifts
+* the folded-cascode outputs even with pair B cut off.
+
+.subckt cm_loop vdd vss cm cmc nbias on onb
+
+* ---------------------------------------------------------------------------
+* VDD/2 reference
+* ---------------------------------------------------------------------------
+XMREF  rtop  onb   vdd   vdd  sg13_hv_pmos w=2u l=0.45u    ; cuts the divider when off
+XRREF1 rtop  ref   vss   rhigh w=1u l=240u                 ; 330 kOhm, 5 uA at 3.3 V in both
+XRREF2 ref   vss   vss   rhigh w=1u l=240u
+
+* ---------------------------------------------------------------------------
+* Degenerated sense pair
+* ---------------------------------------------------------------------------
+XMCS   cmc   cm    tail  vss  sg13_hv_nmos w=2u  l=8u      ; sense side, 2 uA at balance, gm/ID near 5
+XMCR   vdd   ref   tail  vss  sg13_hv_nmos w=10u l=8u      ; reference side, 10 uA at balance
+XMCT   tail  nbias vss   vss  sg13_hv_nmos w=32u l=16u     ; 12 uA tail, 6x the bias diode
+
+* ---------------------------------------------------------------------------
+* Source control diode
+* ---------------------------------------------------------------------------
+XMCD   cmc   cmc   vdd   vdd  sg13_hv_pmos w=4u  l=4u      ; 2 uA, the controlled sources are 2x
+XMCK   cmc   on    vdd   vdd  sg13_hv_pmos w=1u  l=0.45u   ; power-down clamp
+
+* estimated wire loads
+Cwire_cmc  cmc  vss 50f
+Cwire_cm   cm   vss 20f
+.ends cm_loop

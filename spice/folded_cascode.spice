@@ -1,0 +1,69 @@
+* ---------------------------------------------------------------------------
+* folded_cascode.spice    NMOS folded cascode with output choppers
+* ---------------------------------------------------------------------------
+* The choppers sit at the cascode sources, on both the sink and the source
+* side, so the offset of the sinks and sources is moved to the chopping
+* frequency together with that of the pairs.
+
+.subckt folded_cascode vdd vss fold_p fold_n xp_p xp_n xn_p xn_n nbias vbn_casc
++ vbp_src vbp_casc cmc p1 p1b p2 p2b
+
+* ---------------------------------------------------------------------------
+* Sinks
+* ---------------------------------------------------------------------------
+XMS1  fold_p nbias vss vss sg13_hv_nmos w=80u l=16u ng=8   ; 30 uA at gm/ID 5, 1280 um2 for 0.15 % match
+XMS2  fold_n nbias vss vss sg13_hv_nmos w=80u l=16u ng=8
+
+* ---------------------------------------------------------------------------
+* Sink-side chopper
+* ---------------------------------------------------------------------------
+* Both output choppers run on the inverted opposite phase, so they make
+* before they break. The cascode current never stops in the non-overlap gap,
+* which would let the sinks pull the folding nodes into triode at every edge.
+XSN1  fold_p  ns_p  p2b p2 vdd vss folded_cascode_switch
+XSN2  fold_n  ns_n  p2b p2 vdd vss folded_cascode_switch
+XSN3  fold_p  ns_n  p1b p1 vdd vss folded_cascode_switch
+XSN4  fold_n  ns_p  p1b p1 vdd vss folded_cascode_switch
+
+* ---------------------------------------------------------------------------
+* NMOS cascodes
+* ---------------------------------------------------------------------------
+XMC1  xn_p  vbn_casc ns_p vss sg13_hv_nmos w=40u l=2u   ; 10 uA, gm/ID 12, L for the 110 dB open-loop gain
+XMC2  xn_n  vbn_casc ns_n vss sg13_hv_nmos w=40u l=2u
+
+* ---------------------------------------------------------------------------
+* Sources, fixed and common-mode controlled
+* ---------------------------------------------------------------------------
+XMF1  s_p  vbp_src vdd vdd sg13_hv_pmos w=16u l=8u   ; 8 uA fixed, 4x the bias diode
+XMF2  s_n  vbp_src vdd vdd sg13_hv_pmos w=16u l=8u
+XMV1  s_p  cmc     vdd vdd sg13_hv_pmos w=6u  l=4u   ; 3 uA nominal, up to 18 uA with the whole cm_loop tail
+XMV2  s_n  cmc     vdd vdd sg13_hv_pmos w=6u  l=4u
+
+* ---------------------------------------------------------------------------
+* Source-side chopper
+* ---------------------------------------------------------------------------
+XSP1  s_p  ps_p  p2b p2 vdd vss folded_cascode_switch
+XSP2  s_n  ps_n  p2b p2 vdd vss folded_cascode_switch
+XSP3  s_p  ps_n  p1b p1 vdd vss folded_cascode_switch
+XSP4  s_n  ps_p  p1b p1 vdd vss folded_cascode_switch
+
+* ---------------------------------------------------------------------------
+* PMOS cascodes
+* ---------------------------------------------------------------------------
+XMD1  xp_p  vbp_casc ps_p vdd sg13_hv_pmos w=40u l=2u   ; 10 uA, L for the 110 dB open-loop gain
+XMD2  xp_n  vbp_casc ps_n vdd sg13_hv_pmos w=40u l=2u
+
+* estimated wire loads
+Cwire_fp  fold_p vss 30f
+Cwire_fn  fold_n vss 30f
+Cwire_xp  xp_p   vss 20f
+Cwire_xn  xp_n   vss 20f
+.ends folded_cascode
+
+* ---------------------------------------------------------------------------
+* Low-impedance node switch
+* ---------------------------------------------------------------------------
+.subckt folded_cascode_switch a b on onb vdd vss
+XMN  a on  b vss sg13_hv_nmos w=4u l=0.45u   ; carries 30 uA at most with 10 mV drop
+XMP  a onb b vdd sg13_hv_pmos w=8u l=0.45u
+.ends folded_cascode_switch

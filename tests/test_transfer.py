@@ -1,0 +1,141 @@
+# ---------------------------------------------------------------------------
+# test_transfer.py    Gain error and offset of synthetic chopped records
+# ---------------------------------------------------------------------------
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from measure import chopper, transfer, waveform
+from measure.waveform import WaveformError
+
+TIMING = transfer.Timing(settle=60e-6, periods=4, half_period=20e-6, lead=1e-6)
+STEP   = 0.5e-6
+RIPPLE = 0.17
+CM     = 1.65
+
+FULL_SCALE = {"h": (15.1e-3, -14.9e-3), "l": (75.2e-3, -74.7e-3)}
+GAINS      = {("h", 0): 100.30, ("h", 1): 99.90, ("l", 0): 19.98, ("l", 1): 19.96}
+OFFSETS    = {("h", 0): 30e-6, ("h", 1): -10e-6, ("l", 0): 5e-6, ("l", 1): 45e-6}
+
+GAIN_ERROR_H = 100 * (100.10 / 100 - 1)
+GAIN_ERROR_L = 100 * (19.97 / 20 - 1)
+OFFSET_UV    = 10.0
+
+
+def chopped_record(gains: dict, offsets: dict) -> dict[str, np.ndarray]:
+    """Eight segments with vout = G*(vin + offset) and a chopper ripple on both sides."""
+    length = TIMING.segment_length
+    time = np.arange(0, 8 * length + STEP / 2, STEP)
+    index = np.minimum((time // length).astype(int), 7)
+    since = time - index * length - TIMING.settle
+    phase = 1 - 2 * (np.floor(since / TIMING.half_period) % 2)
+
+    vin = np.zeros_like(time)
+    vout = np.zeros_like(time)
+    for k in range(8):
+        name, state, sign = transfer.RANGES[k // 4], (k // 2) % 2, k % 2
+        inside = index == k
+        vin[inside] = FULL_SCALE[name][sign]
+        vout[inside] = gains[name, state] * (vin[inside] + offsets[name, state])
+
+    vin += 20e-6 * phase
+    vout += RIPPLE * phase
+    vout[since < 0] = 3.0
+    return {"time": time, "v(outp)": CM + vout / 2, "v(outn)": CM - vout / 2,
+            "v(inp)": CM + vin / 2, "v(inn)": CM - vin / 2}
+
+
+def swapped(table: dict) -> dict:
+    return {(name, 1 - state): value for (name, state), value in table.items()}
+
+
+@pytest.fixture
+def record(write_record):
+    return write_record(chopped_record(GAINS, OFFSETS))
+
+
+# ---------------------------------------------------------------------------
+# Known answers
+# ---------------------------------------------------------------------------
+def test_gain_error_and_offset(record):
+    values, found = transfer.measure(record, TIMING)
+
+    assert values["gain_error_h_pct"] == pytest.approx(GAIN_ERROR_H, abs=1e-6)
+    assert values["gain_error_l_pct"] == pytest.approx(GAIN_ERROR_L, abs=1e-6)
+    assert values["offset_uv"] == pytest.approx(OFFSET_UV, abs=1e-3)
+    assert found["h", 0].gain == pytest.approx(100.30, abs=1e-7)
+    assert found["h", 0].offset == pytest.approx(30e-6, abs=1e-10)
+
+
+def test_offset_sign_follows_output(write_record):
+    negative = {key: -value for key, value in OFFSETS.items()}
+    values, _ = transfer.measure(write_record(chopped_record(GAINS, negative)), TIMING)
+
+    assert values["offset_uv"] == pytest.approx(-OFFSET_UV, abs=1e-3)
+
+
+def test_swapped_dem_order_gives_same_figures(write_record):
+    values, found = transfer.measure(write_record(chopped_record(swapped(GAINS), swapped(OFFSETS))), TIMING)
+
+    assert found["h", 0].gain == pytest.approx(99.90, abs=1e-7)
+    assert values["gain_error_h_pct"] == pytest.approx(GAIN_ERROR_H, abs=1e-6)
+    assert values["gain_error_l_pct"] == pytest.approx(GAIN_ERROR_L, abs=1e-6)
+    assert values["offset_uv"] == pytest.approx(OFFSET_UV, abs=1e-3)
+
+
+def test_odd_half_periods_would_read_the_ripple(record):
+    data = waveform.read(record, transfer.COLUMNS)
+    vout = data["v(outp)"] - data["v(outn)"]
+    restart = TIMING.settle
+    instants = chopper.instants(restart, TIMING.half_period, 8, TIMING.lead)[:-1]
+
+    odd = np.mean(waveform.sample(data["time"], vout, instants))
+    even = chopper.mean(data["time"], vout, restart, TIMING.half_period, 8, TIMING.lead)
+
+    assert abs(odd - even) == pytest.approx(RIPPLE / 7, rel=1e-6)
+
+
+# ---------------------------------------------------------------------------
+# Bad records
+# ---------------------------------------------------------------------------
+def test_record_cut_short_fails(write_record):
+    data = chopped_record(GAINS, OFFSETS)
+    kept = data["time"] < 7.5 * TIMING.segment_length
+    path = write_record({name: values[kept] for name, values in data.items()})
+
+    with pytest.raises(WaveformError, match="ends at"):
+        transfer.measure(path, TIMING)
+
+
+def run(root, path, *extra):
+    command = [sys.executable, "-m", "measure.transfer", str(path), "--settle", "60e-6", "--periods", "4",
+               "--half-period", "20e-6", "--lead", "1e-6", *extra]
+    return subprocess.run(command, cwd=root, capture_output=True, text=True)
+
+
+def test_command_prints_three_figures(root, record):
+    done = run(root, record)
+    figures = [line for line in done.stdout.splitlines() if not line.startswith("# ")]
+    names = [line.split(" = ")[0] for line in figures]
+    values = [float(line.split(" = ")[1]) for line in figures]
+
+    assert done.returncode == 0
+    assert names == ["gain_error_h_pct", "gain_error_l_pct", "offset_uv"]
+    assert values == pytest.approx([GAIN_ERROR_H, GAIN_ERROR_L, OFFSET_UV], abs=1e-4)
+    assert len(done.stdout.splitlines()) == 8
+
+
+@pytest.mark.parametrize("damage", ["cut", "garble"])
+def test_command_fails_on_damaged_file(root, record, damage):
+    text = record.read_text()
+    middle = len(text) // 2
+    record.write_text(text[:middle] if damage == "cut" else text[:middle] + "x" + text[middle + 1:])
+
+    done = run(root, record)
+
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert len(done.stderr.strip().splitlines()) == 1
+    assert done.stderr.startswith("measure.transfer: ")
