@@ -3,14 +3,13 @@
 * cm.sp    Gain at 1.2 V and 1.7 V input common mode
 * ---------------------------------------------------------------------------
 * The gain is the mean over both chopper states and both DEM states, each a
-* two-point DC transfer at full scale.
+* two-point DC transfer from zero to full scale. The sweep starts at zero,
+* where the operating point converges from the guesses.
 
 .include spice/cfia.spice
 .include benches/nodeset_cfia.spice
 
-Vdd     vdd_source  0    {vdd}
-Rdd     vdd_source  vdd  1
-Cdecap  vdd         0    1n
+Vdd     vdd         0    {vdd}
 Vlogic  vdd_logic   0    {vdd_logic}
 Ibias   vdd         ibias {2u*bias_scale}
 
@@ -40,13 +39,15 @@ Cload_n outn 0 4p
 .options reltol=1e-4
 
 .control
-dc vsig -15m 15m 30m vstate 0 3 1
+op
+dc vsig 0 15m 15m vstate 0 3 1
 let output = v(outp) - v(outn)
 let input  = v(inp) - v(inn)
 let gain_low = 0.25*((output[1]-output[0])/(input[1]-input[0]) + (output[3]-output[2])/(input[3]-input[2]) + (output[5]-output[4])/(input[5]-input[4]) + (output[7]-output[6])/(input[7]-input[6]))
 
 alter vcm dc = 1.7
-dc vsig -15m 15m 30m vstate 0 3 1
+op
+dc vsig 0 15m 15m vstate 0 3 1
 let output = v(outp) - v(outn)
 let input  = v(inp) - v(inn)
 let gain_high = 0.25*((output[1]-output[0])/(input[1]-input[0]) + (output[3]-output[2])/(input[3]-input[2]) + (output[5]-output[4])/(input[5]-input[4]) + (output[7]-output[6])/(input[7]-input[6]))

@@ -7,9 +7,7 @@
 .include benches/fixture.spice
 .include benches/nodeset_cfia.spice
 
-Vdd     vdd_source  0    {vdd}
-Rdd     vdd_source  vdd  1
-Cdecap  vdd         0    1n
+Vdd     vdd         0    {vdd}
 Vlogic  vdd_logic   0    {vdd_logic}
 Ibias   vdd         ibias {2u*bias_scale}
 
@@ -35,15 +33,21 @@ XADCN outn vdd 0 ref track reset fixture_adc
 .options reltol=1e-4
 
 .control
-dc vsig -15m 15m 1m vstate 0 1 1
-let points = 31
-let output = v(outp) - v(outn)
-let input  = v(inp) - v(inn)
-let vout = 0.5*(output[0,30] + output[31,61])
-let vin  = 0.5*(input[0,30] + input[31,61])
-let slope = (vout[30] - vout[0])/(vin[30] - vin[0])
-let error = vout - (vout[0] + slope*(vin - vin[0]))
-let inl = 1e6*vecmax(abs(error))/3
+* The operating point at zero input converges from the guesses, and each
+* half of the sweep starts there and walks out to full scale.
+op
+dc vsig 0 15m 1m vstate 0 1 1
+let rising = 0.5*((v(outp) - v(outn))[0,15] + (v(outp) - v(outn))[16,31])
+let rising_in = 0.5*((v(inp) - v(inn))[0,15] + (v(inp) - v(inn))[16,31])
+
+dc vsig 0 -15m -1m vstate 0 1 1
+let falling = 0.5*((v(outp) - v(outn))[0,15] + (v(outp) - v(outn))[16,31])
+let falling_in = 0.5*((v(inp) - v(inn))[0,15] + (v(inp) - v(inn))[16,31])
+
+let slope = (dc1.rising[15] - falling[15])/(dc1.rising_in[15] - falling_in[15])
+let error_rising = dc1.rising - (falling[15] + slope*(dc1.rising_in - falling_in[15]))
+let error_falling = falling - (falling[15] + slope*(falling_in - falling_in[15]))
+let inl = 1e6*max(vecmax(abs(error_rising)), vecmax(abs(error_falling)))/3
 echo "inl_h_ppm = $&inl"
 echo "# endpoint slope $&slope"
 .endc

@@ -10,9 +10,7 @@
 .include benches/fixture.spice
 .include benches/nodeset_cfia.spice
 
-Vdd     vdd_source  0    {vdd}
-Rdd     vdd_source  vdd  1
-Cdecap  vdd         0    1n
+Vdd     vdd         0    {vdd}
 Vlogic  vdd_logic   0    {vdd_logic}
 Ibias   vdd         ibias {2u*bias_scale}
 

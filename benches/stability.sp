@@ -14,9 +14,7 @@
 * ---------------------------------------------------------------------------
 * Supplies, bias and held logic
 * ---------------------------------------------------------------------------
-Vdd     vdd_source  0    {vdd}
-Rdd     vdd_source  vdd  1
-Cdecap  vdd         0    1n
+Vdd     vdd         0    {vdd}
 Vlogic  vdd_logic   0    {vdd_logic}
 Ibias   vdd         ibias {2u*bias_scale}
 Vchop   chop        0    0
@@ -70,6 +68,8 @@ XADCP outp vdd 0 ref track reset fixture_adc
 XADCN outn vdd 0 ref track reset fixture_adc
 
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(cm)={vdd/2} v(fbp)={vdd/2} v(fbn)={vdd/2}
+.nodeset v(gate_p)={vdd/2} v(gate_n)={vdd/2} v(cm_gate)={vdd/2} v(h)={vdd} v(hb)=0 v(l)=0 v(lb)={vdd}
+.nodeset v(xclk.range_high)=0 v(xclk.range_low)={vdd}
 .nodeset v(xp_p)={vdd-0.8} v(xp_n)={vdd-0.8} v(xn_p)=0.75 v(xn_n)=0.75
 .nodeset v(fold_p)=0.49 v(fold_n)=0.49 v(cmc)={vdd-1.1}
 .nodeset v(p1)={vdd} v(p1b)=0 v(p2)=0 v(p2b)={vdd} v(m0)={vdd} v(m0b)=0 v(m1)=0 v(m1b)={vdd}

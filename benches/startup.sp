@@ -15,9 +15,7 @@
 * ---------------------------------------------------------------------------
 * Ramped supplies and bias
 * ---------------------------------------------------------------------------
-Vdd     vdd_source  0    pwl(0 0 10u {vdd})
-Rdd     vdd_source  vdd  1
-Cdecap  vdd         0    1n
+Vdd     vdd         0    pwl(0 0 10u {vdd})
 Vlogic  vdd_logic   0    pwl(0 0 10u {vdd_logic})
 * bias source of a PMOS mirror, which leaves the pin near VDD while EN is low
 Bbias   vdd         ibias i = 2u*bias_scale*0.5*(1 + tanh((v(vdd, ibias) - 0.1)/0.03))
@@ -53,7 +51,7 @@ Vreset  reset   0 pulse(0 1 0.1u 2n 2n {half/2-0.2u} {half})
 XADCP outp vdd 0 ref track reset fixture_adc
 XADCN outn vdd 0 ref track reset fixture_adc
 
-.options method=gear reltol=1e-3 trtol=30 abstol=1e-10 vntol=1e-5 rshunt=1e12
+.options method=gear reltol=1e-4
 
 .control
 set wr_singlescale

@@ -75,13 +75,28 @@ def line(plus: Point, minus: Point) -> Line:
     return Line(gain=gain, offset=intercept / gain)
 
 
-def lines(record: dict[str, np.ndarray], timing: Timing) -> dict[tuple[str, int], Line]:
-    """Transfer of each range and DEM state, in the recorded segment order."""
+def segment_index(r: int, state: int, sign: int, order: str) -> int:
+    """Position of a segment in the record.
+
+    Order "state" records each DEM state at +FS and then -FS. Order "sign"
+    records +FS in both states and then -FS in both, as a sequencer that
+    toggles DEM at every conversion does.
+    """
+    if order == "state":
+        return 4 * r + 2 * state + sign
+    if order == "sign":
+        return 4 * r + 2 * sign + state
+    raise ReadingError(f"unknown segment order {order!r}")
+
+
+def lines(record: dict[str, np.ndarray], timing: Timing, order: str = "state") -> dict[tuple[str, int], Line]:
+    """Transfer of each range and DEM state."""
     found = {}
     for r, name in enumerate(RANGES):
         for state in STATES:
-            first = 4 * r + 2 * state
-            found[name, state] = line(segment(record, first, timing), segment(record, first + 1, timing))
+            plus = segment(record, segment_index(r, state, 0, order), timing)
+            minus = segment(record, segment_index(r, state, 1, order), timing)
+            found[name, state] = line(plus, minus)
     return found
 
 
@@ -105,8 +120,9 @@ def figures(found: dict[tuple[str, int], Line]) -> dict[str, float]:
     }
 
 
-def measure(path: str | Path, timing: Timing) -> tuple[dict[str, float], dict[tuple[str, int], Line]]:
-    found = lines(waveform.read(path, COLUMNS), timing)
+def measure(path: str | Path, timing: Timing,
+            order: str = "state") -> tuple[dict[str, float], dict[tuple[str, int], Line]]:
+    found = lines(waveform.read(path, COLUMNS), timing, order)
     return figures(found), found
 
 
@@ -121,11 +137,12 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--half-period", type=float, required=True, help="s")
     parser.add_argument("--lead", type=float, required=True, help="s before each half-period end")
     parser.add_argument("--start", type=float, default=0.0, help="s, first segment after power-up")
+    parser.add_argument("--order", choices=("state", "sign"), default="state", help="segment order")
     args = parser.parse_args(argv)
 
     timing = Timing(args.settle, args.periods, args.half_period, args.lead, args.start)
     try:
-        values, found = measure(args.record, timing)
+        values, found = measure(args.record, timing, args.order)
     except (WaveformError, ReadingError) as error:
         print(f"measure.transfer: {error}", file=sys.stderr)
         return 1

@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # test_transfer.py    Gain error and offset of synthetic chopped records
 # ---------------------------------------------------------------------------
+import itertools
 import subprocess
 import sys
 
@@ -8,7 +9,7 @@ import numpy as np
 import pytest
 
 from measure import chopper, transfer, waveform
-from measure.waveform import WaveformError
+from measure.waveform import ReadingError, WaveformError
 
 TIMING = transfer.Timing(settle=60e-6, periods=4, half_period=20e-6, lead=1e-6)
 STEP   = 0.5e-6
@@ -24,7 +25,7 @@ GAIN_ERROR_L = 100 * (19.97 / 20 - 1)
 OFFSET_UV    = 10.0
 
 
-def chopped_record(gains: dict, offsets: dict) -> dict[str, np.ndarray]:
+def chopped_record(gains: dict, offsets: dict, order: str = "state") -> dict[str, np.ndarray]:
     """Eight segments with vout = G*(vin + offset) and a chopper ripple on both sides."""
     length = TIMING.segment_length
     time = np.arange(0, 8 * length + STEP / 2, STEP)
@@ -34,9 +35,8 @@ def chopped_record(gains: dict, offsets: dict) -> dict[str, np.ndarray]:
 
     vin = np.zeros_like(time)
     vout = np.zeros_like(time)
-    for k in range(8):
-        name, state, sign = transfer.RANGES[k // 4], (k // 2) % 2, k % 2
-        inside = index == k
+    for (r, name), state, sign in itertools.product(enumerate(transfer.RANGES), transfer.STATES, (0, 1)):
+        inside = index == transfer.segment_index(r, state, sign, order)
         vin[inside] = FULL_SCALE[name][sign]
         vout[inside] = gains[name, state] * (vin[inside] + offsets[name, state])
 
@@ -83,6 +83,20 @@ def test_swapped_dem_order_gives_same_figures(write_record):
     assert values["gain_error_h_pct"] == pytest.approx(GAIN_ERROR_H, abs=1e-6)
     assert values["gain_error_l_pct"] == pytest.approx(GAIN_ERROR_L, abs=1e-6)
     assert values["offset_uv"] == pytest.approx(OFFSET_UV, abs=1e-3)
+
+
+def test_sign_order_gives_same_figures(write_record):
+    path = write_record(chopped_record(GAINS, OFFSETS, order="sign"))
+    values, _ = transfer.measure(path, TIMING, order="sign")
+    assert values["gain_error_h_pct"] == pytest.approx(GAIN_ERROR_H, abs=1e-4)
+    assert values["gain_error_l_pct"] == pytest.approx(GAIN_ERROR_L, abs=1e-4)
+    assert values["offset_uv"] == pytest.approx(OFFSET_UV, abs=0.05)
+
+
+def test_sign_order_read_as_state_order_fails(write_record):
+    path = write_record(chopped_record(GAINS, OFFSETS, order="sign"))
+    with pytest.raises(ReadingError, match="equal"):
+        transfer.measure(path, TIMING, order="state")
 
 
 def test_odd_half_periods_would_read_the_ripple(record):

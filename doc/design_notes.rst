@@ -1,0 +1,84 @@
+Design notes
+============
+
+Each entry is a design failure met while the first whole circuit was built,
+with its cause and its fix. The runs named are ``signoff sim`` runs of one
+bench at the typical corner on the schematic.
+
+1. Outputs latched at VDD
+-------------------------
+
+The first operating point of the analog top had both outputs at 3.3 V. The
+common-mode amplifier was a degenerated NMOS pair, and with the centre tap at
+VDD its sense device went into triode behind 150 kOhm of degeneration. It
+then passed only 4 uA, the controlled sources reached 19 uA, and pair B was
+cut off by the divider, so the sinks held the folding nodes down. The fix is
+an undegenerated pair of long devices, one fifth of the tail on the sense
+side at balance and the whole tail when the outputs are high. Each source
+then rises from 11 uA to 26 uA, above the 20 uA that pair A and the sinks
+leave, and the outputs leave VDD.
+
+2. Folded-cascode current cut at every chopper edge
+---------------------------------------------------
+
+The output choppers first ran on the break-before-make phases of the input
+choppers. In the 35 ns gap the cascodes lost their sources, the sinks pulled
+the folding nodes into triode, and each edge took about 300 timepoints to
+settle. The output choppers now run on the inverted opposite phase, so they
+make before they break and the cascode current never stops.
+
+3. ADC load drawn with its terminals in the wrong order
+-------------------------------------------------------
+
+The sampling switches of the bench's ADC load were written with gate and
+source exchanged, so each output fed a transistor whose source was the switch
+phase. The outputs carried a signal-dependent load current, the DC transfer
+of range H showed gain dips of 0.4 % near 5 mV, and the bridge bench read a
+step 0.29 % low in range H. The switches now have drain, gate, source and
+bulk in order. The gain dip is gone from the DC transfer.
+
+4. Operating point of the whole circuit
+---------------------------------------
+
+Without guesses the operating point of the analog top fell back to gmin and
+source stepping through the 294 divider cells and the latches of
+clock_driver. One run took six minutes and some ended in a transient
+operating point. The benches now give node guesses for the state they start
+in, and solve the operating point at reltol = 1e-4, where it converges in
+seconds.
+
+5. Transient CPU time
+---------------------
+
+A chopped transient took 600 timepoints a half-period at about 20 ms each.
+With the output choppers of note 2 and the transient at reltol = 1e-3 and
+trtol = 30 it takes about 200. Against a run at reltol = 1e-4 the settled
+samples moved by 11 uV at the output, which is 0.001 % of full scale.
+
+6. Bridge bench too long for sign-off
+-------------------------------------
+
+The plan expected only chopper, DEM and sampling edges to break the time
+step once CLK is a digital clock. In the whole circuit each of those edges
+passes the dac_bridge, the 1.2 V buffer and the level shifters, and a
+half-period took about 540 timepoints at 34 ms each. One run with
+conversions of 4096 CLK periods would take 2.7 hours. The bench in sign-off
+uses conversions of 256 CLK periods, which are legal for the ADC and still
+hold whole chopper periods, and ``make bridge-long`` runs the 4096-period
+conversions.
+
+7. Steps during start-up
+------------------------
+
+Every transient that starts from a supply ramp stops with "timestep too
+small" between 0.4 V and 0.9 V of VDD, at the IBIAS pin or the supply node.
+A bias source with compliance and a decoupling capacitor did not remove it.
+The benches that need no ramp start from the enabled operating point, and
+the start-up row stays pending with this reason.
+
+8. Step inside the last baseline sample
+---------------------------------------
+
+The pressure step was first applied at the CONV rising edge. The chopper
+restarts three CLK periods later, so the last sample of the baseline
+conversion already saw the step. The step is now applied at the restart.

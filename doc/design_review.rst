@@ -1,0 +1,157 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, and a second review of
+the plan followed. Each finding below is a failing case worked by hand
+through the plan. The table gives the fix and the run that covers it, with
+the result of that run on the schematic. Runs are ``signoff sim`` or
+``signoff run`` of signoff/bolmira.toml at the corners named.
+
+1. Findings of the first review
+-------------------------------
+
+The first review gave twelve findings, R1 to R12.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - R1
+     - Range H rested on two small sense units, and the kit's rppd mismatch
+       gave a 3σ ratio error of 0.29 %.
+     - fatal
+     - One 1 kOhm unit cell for every resistor, sense sections as
+       series-parallel arrays of 4388 um² (H) and 14,262 um² (L).
+     - transfer, gain_error_h and gain_error_l over 10 samples at every
+       corner: R1_RESULT
+   * - R2
+     - The chopped gate capacitance behind the sense taps cost 0.15 % in
+       range L.
+     - fatal
+     - 200 kOhm string, switches of at most 1 kOhm (505 Ohm at the slow
+       corner).
+     - transfer, gain_error_l: R2_RESULT
+   * - R3
+     - The DEM residual at ±75 mV is about three times Δ²/2.
+     - serious
+     - Pairs at gm/ID 14, tails of 160 um² at gm/ID 6.
+     - transfer at range L full scale over mismatch at the slow corner:
+       R3_RESULT. model_agreement is pending with the model.
+   * - R4
+     - The divider's distributed capacitance costs up to 33° in range L.
+     - serious
+     - R·C of each outer half is 129 ns, and the stability bench uses the
+       drawn divider.
+     - stability, phase_margin_l: R4_RESULT
+   * - R5
+     - An averaged start-up measure could not show 20 us.
+     - fatal
+     - Settled at the first time after which the output matches its value
+       whole chopper periods later within 15 mV, for the differential
+       output and the common mode, with half of full scale applied.
+     - startup: R5_RESULT
+   * - R6
+     - RANGE was ignored after power-up until the first CONV.
+     - serious
+     - The range register follows the pin while EN is low and until the
+       first synchronised CONV.
+     - startup in range L from power-up: R6_RESULT. The logic bench is
+       pending.
+   * - R7
+     - Conversions of 62.5 chopper periods leave the ripple in the reading.
+     - serious
+     - CONV period a whole multiple of 64 CLK periods, one sample at the end
+       of each chopper half-period.
+     - transfer (offset) and bridge: R7_RESULT
+   * - R8
+     - The model could not agree within 0.05 % without the divider ratio
+       and gate loading of each sample.
+     - serious
+     - The model deck extracts both from the same sample.
+     - model_agreement: pending, the model is not built yet.
+   * - R9
+     - A bridge bench with an analog 1.6 MHz clock overruns CI.
+     - serious
+     - CLK is a digital clock into d_cosim. The whole-circuit edges still
+       cost about 540 timepoints a half-period, so sign-off uses
+       conversions of 256 CLK periods and ``make bridge-long`` runs 4096.
+     - bridge: R9_RESULT
+   * - R10
+     - A CONV of 2 CLK periods ends before the sequencer acts.
+     - minor
+     - CONV is high for at least 20 CLK periods, and the restart comes 3 CLK
+       periods after the CONV rising edge.
+     - bridge with 20-period CONV pulses: R10_RESULT
+   * - R11
+     - The noise table counted 2 of 10 switch legs.
+     - minor
+     - Every gate-path switch at most 1 kOhm, bridge arms 10 um wide. rppd
+       was checked to give 4kTR in .noise.
+     - noise: R11_RESULT
+   * - R12
+     - The ripple is G·(VosA − VosB), which pushes full scale towards the
+       rails at 3.0 V.
+     - minor
+     - Output stage linear from 0.65 V to 2.35 V at 3.0 V.
+     - transfer at full scale at the slow corner: R12_RESULT
+
+2. Findings of the second review
+--------------------------------
+
+The second review gave five further cases. Each is kept with its outcome.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - 1
+     - With both outputs at VDD, pair B is cut off, and a common-mode loop
+       that at most doubles the sources cannot lift the folding cascode.
+     - serious
+     - The sense device of cm_loop takes one sixth of its tail at balance and
+       the whole tail with the outputs high, so each source rises from 11 uA
+       to 26 uA, above the 20 uA needed. The first operating point showed the
+       latch (design notes, item 1).
+     - CASE1_RESULT
+   * - 2
+     - A start-up row passes an amplifier latched at a rail, and range H is
+       not run.
+     - serious
+     - The start-up reading fails unless the last chopper period's mean
+       differential output is within 2 % of gain times input and the common
+       mode within 50 mV of VDD/2. The bench runs range L and then range H.
+     - CASE2_RESULT
+   * - 3
+     - The ripple budget leaves out the sinks and sources of the folded
+       cascode.
+     - serious
+     - Sinks of 1280 um² at gm/ID 5 and sources of 128 um², so the sinks add
+       about 90 mV (3σ) to the pairs' 150 mV. The transfer bench reads full
+       scale over mismatch at 3.0 V.
+     - CASE3_RESULT
+   * - 4
+     - The whole-circuit rows pass with DEM or chopping dead.
+     - serious
+     - The bridge reading fails unless the DEM gate toggles at every
+       conversion, the chopper gate has an edge every 20 us within 2 %, and
+       the chopper is in phase 0 after every restart. No fixed mismatch draw
+       is made, because the function rows run without samples.
+     - CASE4_RESULT
+   * - 5
+     - The ADC cannot know where the chopper restarts, so a conversion can
+       hold an odd number of samples.
+     - serious
+     - The restart is 3 CLK periods after the CONV rising edge, and the ADC
+       samples at the end of each chopper half-period counted from there, so
+       every conversion holds the same number of samples in both phases.
+     - CASE5_RESULT

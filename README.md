@@ -1,0 +1,79 @@
+# Bolmira
+
+Bolmira is a chopped indirect current-feedback instrumentation amplifier for
+the piezoresistive bridge of a wearable blood-pressure patch, built as hard IP
+on IHP SG13G2 with sg13_hv devices at 3.3 V. The input and feedback
+transconductors are exchanged by dynamic element matching (DEM) at every
+conversion reset, so a pair of conversions leaves a gain error of Δ²/2
+instead of Δ, and the gain error stays below 0.25 % in both ranges without
+trim. Range H has a gain of 100 for ±15 mV, range L a gain of 20 for ±75 mV,
+and the differential output swings ±1.5 V around mid-supply into the sampling
+capacitors of the next ADC.
+
+## 1. Block diagram
+
+The bridge signal and the voltage across the sense taps of the feedback
+divider pass their choppers and the DEM multiplexer to two identical PMOS
+pairs. The pairs fold their currents with opposite sign into an NMOS folded
+cascode, whose output choppers sit on both the sink and the source side. A
+Miller-compensated class-AB stage drives the outputs, and the rppd divider
+between the outputs closes the loop.
+
+    bridge ─▶ input chopper ─┐                    ┌─ folded_cascode ─┐
+                             ├─ DEM mux ─▶ pair A ┤ sinks, output     │ X
+    taps ─▶ range switches ─▶ feedback chopper ─┘ │ choppers, sources │
+      ▲                              ─▶ pair B ───┘                   ▼
+      │                                          output_stage (class AB, Miller)
+      │                                                 │ OUTP, OUTN ─▶ ADC load
+      └──────── feedback_divider (200 kOhm rppd string) ◀┘
+    sequencer (CLK, CONV, RANGE, EN) ─▶ clock_driver ─▶ chopper, DEM, range, enable
+    bias (IBIAS, enable) ─▶ every block      cm_loop (centre tap against VDD/2) ─▶ sources
+
+The leaf blocks are one subcircuit each under spice/, the analog top is
+spice/cfia.spice, and spice/bolmira.spice adds the sequencer of
+rtl/sequencer.sv through ngspice's d_cosim with Verilator.
+
+## 2. Results
+
+RESULTS
+
+## 3. Tools
+
+The project needs the sign-off command `signoff`, which is installed on the
+machine and is the project's sign-off. Only its last line SIGNOFF PASS means
+signed off. SIGNOFF OPEN means that everything that failed is on the pending
+list in signoff/pending, and CI prints that list. The project also uses
+ngspice 45 with d_cosim, Verilator, the IHP SG13G2 kit under $PDK_ROOT, GNU
+make and Python 3 with numpy, scipy, pytest and matplotlib.
+
+## 4. Use
+
+Two commands do all the set-up on a fresh machine. The first builds the
+sequencer and runs the main job, the bridge bench at the typical corner in
+both ranges, and prints its readings:
+
+    make bridge
+
+The second builds everything, runs the pytest suite of the measurement code
+and then the whole sign-off, and prints the pending list:
+
+    make test
+
+CI runs `.ci/run`, which installs the Python packages and calls `make test`.
+`make bridge-long` runs the bridge bench with conversions of 4096 CLK periods
+at the typical corner, which takes hours and is not part of sign-off.
+
+## 5. Contents
+
+The repository holds the following parts.
+
+| Folder | Contents |
+|---|---|
+| spice/ | Leaf blocks, the analog top and the simulation top |
+| rtl/ | Sequencer and its d_cosim wrapper |
+| benches/ | One ngspice deck for each bench of the specification |
+| measure/ | Python that turns saved waveforms into readings |
+| gmid/ | gm/ID tables of the hv devices and their generator |
+| signoff/ | Sign-off configuration, locked limits and pending list |
+| tests/ | pytest suite, its cases and the planted faults |
+| doc/ | Design review, design notes and sequencer datasheet |
