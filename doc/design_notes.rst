@@ -70,13 +70,27 @@ conversions.
 7. Steps during start-up
 ------------------------
 
-Every transient that starts from a supply ramp stops with "timestep too
-small" between 0.4 V and 0.9 V of VDD, at the IBIAS pin or the supply node.
-A bias source with compliance and a decoupling capacitor did not remove it.
-The benches that need no ramp start from the enabled operating point, and
-the start-up row stays pending with this reason.
+Transients that start from a supply ramp or from EN stopped with "timestep
+too small" within a few microseconds, at the IBIAS pin or the supply node,
+as long as the ADC load of note 3 was wrong and the supply had a 1 Ohm source
+with 1 nF of decoupling. With the load corrected, an ideal supply and
+reltol = 1e-4, the start-up bench runs the 10 us ramp in both ranges. The
+benches that start from EN use a bias source with compliance, because an
+ideal current source into an open switch has no operating point.
 
-8. Step inside the last baseline sample
+8. Operating point of the DC and ac benches
+-------------------------------------------
+
+After the ADC load of note 3 was corrected, the outputs carry only the
+divider and the sampling capacitors, and the operating point of the enabled
+analog top no longer converges from the node guesses in the inl, stability,
+cm and drift benches. gmin and source stepping fail as well, with more
+iterations, more stepping and a shunt conductance. The noise bench, with
+the same circuit, converged at the typical corner. The rows of these benches
+stay pending with this reason until the operating point is found another
+way.
+
+9. Step inside the last baseline sample
 ---------------------------------------
 
 The pressure step was first applied at the CONV rising edge. The chopper

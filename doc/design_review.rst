@@ -28,46 +28,46 @@ The first review gave twelve findings, R1 to R12.
      - One 1 kOhm unit cell for every resistor, sense sections as
        series-parallel arrays of 4388 um² (H) and 14,262 um² (L).
      - transfer, gain_error_h and gain_error_l over 10 samples at every
-       corner: R1_RESULT
+       corner: range L met at every corner, range H met at tt and slow and missed at fast, where each sample reads -0.26 % to -0.33 % (pending)
    * - R2
      - The chopped gate capacitance behind the sense taps cost 0.15 % in
        range L.
      - fatal
      - 200 kOhm string, switches of at most 1 kOhm (505 Ohm at the slow
        corner).
-     - transfer, gain_error_l: R2_RESULT
+     - transfer, gain_error_l: met at every corner, worst sample -0.11 % at fast
    * - R3
      - The DEM residual at ±75 mV is about three times Δ²/2.
      - serious
      - Pairs at gm/ID 14, tails of 160 um² at gm/ID 6.
      - transfer at range L full scale over mismatch at the slow corner:
-       R3_RESULT. model_agreement is pending with the model.
+       range L within -0.014 % to +0.017 % at slow. model_agreement is pending with the model.
    * - R4
      - The divider's distributed capacitance costs up to 33° in range L.
      - serious
      - R·C of each outer half is 129 ns, and the stability bench uses the
        drawn divider.
-     - stability, phase_margin_l: R4_RESULT
+     - stability, phase_margin_l: no figure, the operating point of the stability bench does not converge (pending)
    * - R5
      - An averaged start-up measure could not show 20 us.
      - fatal
      - Settled at the first time after which the output matches its value
        whole chopper periods later within 15 mV, for the differential
        output and the common mode, with half of full scale applied.
-     - startup: R5_RESULT
+     - startup: 16.6 us at tt and 15.9 us at slow in both ranges, and ngspice stops at 26 us at fast (pending)
    * - R6
      - RANGE was ignored after power-up until the first CONV.
      - serious
      - The range register follows the pin while EN is low and until the
        first synchronised CONV.
-     - startup in range L from power-up: R6_RESULT. The logic bench is
+     - startup in range L from power-up: at tt and slow the last chopper period reads gain times input in range L. The logic bench is
        pending.
    * - R7
      - Conversions of 62.5 chopper periods leave the ripple in the reading.
      - serious
      - CONV period a whole multiple of 64 CLK periods, one sample at the end
        of each chopper half-period.
-     - transfer (offset) and bridge: R7_RESULT
+     - transfer (offset) and bridge: offset within -4.3 uV and +4.7 uV over 30 samples, bridge within ±0.05 % at tt and slow
    * - R8
      - The model could not agree within 0.05 % without the divider ratio
        and gate loading of each sample.
@@ -80,25 +80,25 @@ The first review gave twelve findings, R1 to R12.
      - CLK is a digital clock into d_cosim. The whole-circuit edges still
        cost about 540 timepoints a half-period, so sign-off uses
        conversions of 256 CLK periods and ``make bridge-long`` runs 4096.
-     - bridge: R9_RESULT
+     - bridge: 13,691 timepoints and 304 s of CPU time a run at tt, six runs in sign-off
    * - R10
      - A CONV of 2 CLK periods ends before the sequencer acts.
      - minor
      - CONV is high for at least 20 CLK periods, and the restart comes 3 CLK
        periods after the CONV rising edge.
-     - bridge with 20-period CONV pulses: R10_RESULT
+     - bridge with 20-period CONV pulses: the DEM gate toggled at every conversion in all six runs
    * - R11
      - The noise table counted 2 of 10 switch legs.
      - minor
      - Every gate-path switch at most 1 kOhm, bridge arms 10 um wide. rppd
        was checked to give 4kTR in .noise.
-     - noise: R11_RESULT
+     - noise: 31.96 nV/√Hz at tt and 35.04 nV/√Hz at fast, no figure at slow (pending)
    * - R12
      - The ripple is G·(VosA − VosB), which pushes full scale towards the
        rails at 3.0 V.
      - minor
      - Output stage linear from 0.65 V to 2.35 V at 3.0 V.
-     - transfer at full scale at the slow corner: R12_RESULT
+     - transfer at full scale at the slow corner: gain error -0.05 % to +0.01 % at slow over 10 samples, so no sample clipped
 
 2. Findings of the second review
 --------------------------------
@@ -122,7 +122,7 @@ The second review gave five further cases. Each is kept with its outcome.
        the whole tail with the outputs high, so each source rises from 11 uA
        to 26 uA, above the 20 uA needed. The first operating point showed the
        latch (design notes, item 1).
-     - CASE1_RESULT
+     - Fixed. The start-up bench recovers from power-up at tt and slow. Recovery from both outputs held at VDD at every corner is not run yet and is on the pending list.
    * - 2
      - A start-up row passes an amplifier latched at a rail, and range H is
        not run.
@@ -130,7 +130,7 @@ The second review gave five further cases. Each is kept with its outcome.
      - The start-up reading fails unless the last chopper period's mean
        differential output is within 2 % of gain times input and the common
        mode within 50 mV of VDD/2. The bench runs range L and then range H.
-     - CASE2_RESULT
+     - Fixed. startup checks the final state in both ranges, met at tt and slow.
    * - 3
      - The ripple budget leaves out the sinks and sources of the folded
        cascode.
@@ -138,7 +138,7 @@ The second review gave five further cases. Each is kept with its outcome.
      - Sinks of 1280 um² at gm/ID 5 and sources of 128 um², so the sinks add
        about 90 mV (3σ) to the pairs' 150 mV. The transfer bench reads full
        scale over mismatch at 3.0 V.
-     - CASE3_RESULT
+     - Partly handled. The transfer bench at full scale and 3.0 V over 10 samples reads -0.05 % to +0.01 %. The run with the 3σ total offset applied is on the pending list.
    * - 4
      - The whole-circuit rows pass with DEM or chopping dead.
      - serious
@@ -146,7 +146,7 @@ The second review gave five further cases. Each is kept with its outcome.
        conversion, the chopper gate has an edge every 20 us within 2 %, and
        the chopper is in phase 0 after every restart. No fixed mismatch draw
        is made, because the function rows run without samples.
-     - CASE4_RESULT
+     - Fixed. The checks passed in all six bridge runs, and a record with a stuck DEM gate or a chopper at half rate fails in the tests of the measurement code.
    * - 5
      - The ADC cannot know where the chopper restarts, so a conversion can
        hold an odd number of samples.
@@ -154,4 +154,4 @@ The second review gave five further cases. Each is kept with its outcome.
      - The restart is 3 CLK periods after the CONV rising edge, and the ADC
        samples at the end of each chopper half-period counted from there, so
        every conversion holds the same number of samples in both phases.
-     - CASE5_RESULT
+     - Fixed. The bridge and transfer benches sample from the restart, and every conversion held four samples in each chopper phase.

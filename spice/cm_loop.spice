@@ -3,8 +3,9 @@
 * ---------------------------------------------------------------------------
 * The sense device is one fifth of the reference device, so at balance it
 * carries one sixth of the tail. With both outputs high it takes the whole
-* tail, and the controlled sources rise from 4 uA to 24 uA each, which lifts
-* the folded-cascode outputs even with pair B cut off.
+* tail, and the controlled sources rise from 3 uA to 18 uA each. With the
+* 8 uA fixed part that is 26 uA a side, which lifts the folded-cascode
+* outputs even with pair B cut off.
 
 .subckt cm_loop vdd vss cm cmc nbias on onb
 

@@ -35,7 +35,32 @@ rtl/sequencer.sv through ngspice's d_cosim with Verilator.
 
 ## 2. Results
 
-RESULTS
+The table gives each row of the specification with its worst figure from
+the `signoff run` of this revision on 2026-12-19 (the run that CI repeats).
+Every figure comes from the schematic, at the corners tt (3.3 V, 27 C), slow
+(ss, 3.0 V, -20 C) and fast (ff, 3.6 V, 85 C). Gain error and offset are
+over 10 mismatch samples a corner.
+
+| Row | Limit | Figure (schematic) | Status |
+|---|---|---|---|
+| function_tt, bridge step at tt | ±0.25 % | -0.045 % (H), -0.009 % (L) | met |
+| function, bridge step at every corner | ±0.25 % | -0.270 % at fast, range H | missed at fast |
+| gain_error_h | ±0.25 % (3σ) | -0.392 % (3σ at fast) | missed at fast |
+| gain_error_l | ±0.25 % (3σ) | -0.115 % (3σ at fast) | met |
+| offset | ±40 µV (3σ) | 7.6 µV (3σ at tt) | met |
+| noise_h | 40 nV/√Hz | 35.0 nV/√Hz at fast, no figure at slow | pending |
+| supply_current | 300 µA | 168 µA at tt | met |
+| startup | 20 µs | 16.6 µs at tt, 15.9 µs at slow, stops at fast | pending |
+| inl_h | 500 ppm | no figure at tt and slow | pending |
+| phase_margin_h, _l, _cm | 50° | no figure | pending |
+| cm_gain_change, gain_drift | stretch | no figure | printed only |
+| model, logic and flow rows | | not built | pending |
+
+Every unmet row is in signoff/pending with its reason. The whole CI run took
+67 minutes on 8 cores, against an aim of 30. A transfer run takes about 430 s
+of CPU time and 25,000 timepoints, a bridge run about 300 s and 13,700. The noise figure is an
+estimate from .noise of the amplifier with its choppers held, as ngspice has
+no periodic noise analysis.
 
 ## 3. Tools
 
