@@ -56,6 +56,11 @@ over 10 mismatch samples a corner.
 | cm_gain_change, gain_drift | stretch | no figure | printed only |
 | model, logic and flow rows | | not built | pending |
 
+The bridge records of that run, at the typical corner, are plotted in
+doc/plots/bridge_step.png, which doc/plots/bridge_step.py generates from the
+two bridge.dat files (`PYTHONPATH=. python3 doc/plots/bridge_step.py H L`).
+The spikes are the chopper edges and the ADC sampling kicks.
+
 Every unmet row is in signoff/pending with its reason. The whole CI run took
 67 minutes on 8 cores, against an aim of 30. A transfer run takes about 430 s
 of CPU time and 25,000 timepoints, a bridge run about 300 s and 13,700. The noise figure is an
