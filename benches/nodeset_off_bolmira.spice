@@ -1,9 +1,10 @@
 * ---------------------------------------------------------------------------
 * nodeset_off_bolmira.spice    Operating-point guesses, EN low
 * ---------------------------------------------------------------------------
-* Guesses for the cfia inside a bolmira named xdut, with EN low and every current off. From these the
-* operating point converges in one Newton run, where gmin and source stepping
-* through the 294 divider cells and the latches of clock_driver take minutes.
+* Guesses for the cfia inside a bolmira named xdut, with EN low and every
+* current off. From these the operating point converges in one Newton run,
+* where gmin and source stepping through the 294 divider cells and the
+* latches of clock_driver take minutes.
 .nodeset v(xdut.xamplifier.on)=0 v(xdut.xamplifier.onb)={vdd}
 .nodeset v(xdut.xamplifier.p1)={vdd} v(xdut.xamplifier.p1b)=0 v(xdut.xamplifier.p2)=0 v(xdut.xamplifier.p2b)={vdd}
 .nodeset v(xdut.xamplifier.m0)={vdd} v(xdut.xamplifier.m0b)=0 v(xdut.xamplifier.m1)=0 v(xdut.xamplifier.m1b)={vdd}
