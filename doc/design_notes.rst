@@ -51,9 +51,12 @@ seconds.
 ---------------------
 
 A chopped transient took 600 timepoints a half-period at about 20 ms each.
-With the output choppers of note 2 and the transient at reltol = 1e-3 and
-trtol = 30 it takes about 200. Against a run at reltol = 1e-4 the settled
-samples moved by 11 uV at the output, which is 0.001 % of full scale.
+With the output choppers of note 2 and the transient at reltol = 1e-3 it
+takes about 200 to 300. On a 200 us record, a run at reltol = 1e-3 and
+trtol = 100 moved the settled samples by 11 uV at the output against a run at
+reltol = 5e-4 and the default trtol, which is 0.001 % of full scale. The
+transfer, bridge and supply benches run at reltol = 1e-3 and trtol = 30, and
+the start-up, DC and ac benches at reltol = 1e-4.
 
 6. Bridge bench too long for sign-off
 -------------------------------------
