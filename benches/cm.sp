@@ -3,11 +3,15 @@
 * cm.sp    Gain at 1.2 V and 1.7 V input common mode
 * ---------------------------------------------------------------------------
 * The gain is the mean over both chopper states and both DEM states, each a
-* two-point DC transfer from zero to full scale. The sweep starts at zero,
-* where the operating point converges from the guesses.
+* two-point DC transfer from zero to full scale. Each state is a circuit of
+* its own, reset with its own operating-point guesses.
 
 .include spice/cfia.spice
 .include benches/nodeset_cfia.spice
+
+.param range_select = 0
+.param chop_state   = 0
+.param dem_state    = 0
 
 Vdd     vdd         0    {vdd}
 Vlogic  vdd_logic   0    {vdd_logic}
@@ -16,21 +20,21 @@ Ibias   vdd         ibias {2u*bias_scale}
 * ---------------------------------------------------------------------------
 * Input at a set common mode, 2 kOhm a side as the bridge
 * ---------------------------------------------------------------------------
-Vcm     cm_source 0 1.2
+.param input_cm = 1.2
+Vcm     cm_source 0 {input_cm}
 Vsig    vsig 0 0
 Bp      drive_p 0 v = v(cm_source) + v(vsig)/2
 Bn      drive_n 0 v = v(cm_source) - v(vsig)/2
 Rp      drive_p inp 2k
 Rn      drive_n inn 2k
 
-* state = chopper + 2 DEM
-Vstate  state 0 0
-Bchop   chop_source 0 v = (v(state) > 0.5 && v(state) < 1.5) || v(state) > 2.5 ? v(vdd_logic) : 0
-Bdem    dem_source  0 v = v(state) > 1.5 ? v(vdd_logic) : 0
-Rchop   chop_source chop 1k
-Rdem    dem_source  dem  1k
-Rrange  range  0  1k
-Ren     vdd_logic en 1k
+Vchop   chop_source   0  {chop_state*vdd_logic}
+Rchop   chop_source   chop   1k
+Vdem    dem_source    0  {dem_state*vdd_logic}
+Rdem    dem_source    dem    1k
+Vrange  range_source  0  {range_select*vdd_logic}
+Rrange  range_source  range  1k
+Ren     vdd_logic     en     1k
 
 XDUT vdd 0 vdd_logic inp inn outp outn ibias chop dem range en cfia
 Cload_p outp 0 4p
@@ -39,20 +43,35 @@ Cload_n outn 0 4p
 .options reltol=1e-4
 
 .control
-op
-dc vsig 0 15m 15m vstate 0 3 1
-let output = v(outp) - v(outn)
-let input  = v(inp) - v(inn)
-let gain_low = 0.25*((output[1]-output[0])/(input[1]-input[0]) + (output[3]-output[2])/(input[3]-input[2]) + (output[5]-output[4])/(input[5]-input[4]) + (output[7]-output[6])/(input[7]-input[6]))
+* A failed analysis leaves the last plot current, and its vectors would be
+* read again. Each analysis starts with no plots, and the sums are kept in
+* the const plot.
+let gain_low = 0
+let gain_high = 0
 
-alter vcm dc = 1.7
-op
-dc vsig 0 15m 15m vstate 0 3 1
-let output = v(outp) - v(outn)
-let input  = v(inp) - v(inn)
-let gain_high = 0.25*((output[1]-output[0])/(input[1]-input[0]) + (output[3]-output[2])/(input[3]-input[2]) + (output[5]-output[4])/(input[5]-input[4]) + (output[7]-output[6])/(input[7]-input[6]))
+foreach chop 0 1
+  foreach dem 0 1
+    alterparam chop_state = $chop
+    alterparam dem_state = $dem
+    alterparam input_cm = 1.2
+    reset
+    destroy all
+    dc vsig 0 15m 15m
+    setplot const
+    let gain_low = gain_low + 0.25*(dc1.outp[1] - dc1.outn[1] - dc1.outp[0] + dc1.outn[0])/(dc1.inp[1] - dc1.inn[1] - dc1.inp[0] + dc1.inn[0])
 
-let change = 100*abs(gain_high - dc1.gain_low)/dc1.gain_low
+    alterparam chop_state = $chop
+    alterparam dem_state = $dem
+    alterparam input_cm = 1.7
+    reset
+    destroy all
+    dc vsig 0 15m 15m
+    setplot const
+    let gain_high = gain_high + 0.25*(dc1.outp[1] - dc1.outn[1] - dc1.outp[0] + dc1.outn[0])/(dc1.inp[1] - dc1.inn[1] - dc1.inp[0] + dc1.inn[0])
+  end
+end
+
+let change = 100*abs(gain_high - gain_low)/gain_low
 echo "gain_change_pct = $&change"
 .endc
 .end

@@ -2,10 +2,17 @@
 * ---------------------------------------------------------------------------
 * inl.sp    Endpoint-line INL of the chopper-averaged DC transfer
 * ---------------------------------------------------------------------------
+* Each chopper state is a circuit of its own, reset with its own operating
+* point guesses. Each half of the sweep starts at zero input, where the
+* operating point converges from them, and walks out to full scale.
 
 .include spice/cfia.spice
 .include benches/fixture.spice
 .include benches/nodeset_cfia.spice
+
+.param range_select = 0
+.param chop_state   = 0
+.param dem_state    = 0
 
 Vdd     vdd         0    {vdd}
 Vlogic  vdd_logic   0    {vdd_logic}
@@ -14,13 +21,13 @@ Ibias   vdd         ibias {2u*bias_scale}
 Vsig    vsig 0 0
 XBRIDGE vdd 0 inp inn vsig fixture_bridge
 
-* chopper state from the outer sweep
-Vstate  state 0 0
-Bchop   chop_source 0 v = v(state) > 0.5 ? v(vdd_logic) : 0
-Rchop   chop_source chop 1k
-Rdem    dem    0  1k
-Rrange  range  0  1k
-Ren     vdd_logic en 1k
+Vchop   chop_source   0  {chop_state*vdd_logic}
+Rchop   chop_source   chop   1k
+Vdem    dem_source    0  {dem_state*vdd_logic}
+Rdem    dem_source    dem    1k
+Vrange  range_source  0  {range_select*vdd_logic}
+Rrange  range_source  range  1k
+Ren     vdd_logic     en     1k
 
 XDUT vdd 0 vdd_logic inp inn outp outn ibias chop dem range en cfia
 
@@ -33,19 +40,33 @@ XADCN outn vdd 0 ref track reset fixture_adc
 .options reltol=1e-4
 
 .control
-* The operating point at zero input converges from the guesses, and each
-* half of the sweep starts there and walks out to full scale.
-op
-dc vsig 0 15m 1m vstate 0 1 1
-let rising = 0.5*((v(outp) - v(outn))[0,15] + (v(outp) - v(outn))[16,31])
-let rising_in = 0.5*((v(inp) - v(inn))[0,15] + (v(inp) - v(inn))[16,31])
+* A failed analysis leaves the last plot current, and its vectors would be
+* read again. Each analysis starts with no plots, and the sums are kept in
+* the const plot.
+let rising    = vector(16)*0
+let rising_in = vector(16)*0
+let falling    = vector(16)*0
+let falling_in = vector(16)*0
 
-dc vsig 0 -15m -1m vstate 0 1 1
-let falling = 0.5*((v(outp) - v(outn))[0,15] + (v(outp) - v(outn))[16,31])
-let falling_in = 0.5*((v(inp) - v(inn))[0,15] + (v(inp) - v(inn))[16,31])
+foreach chop 0 1
+  alterparam chop_state = $chop
+  reset
 
-let slope = (dc1.rising[15] - falling[15])/(dc1.rising_in[15] - falling_in[15])
-let error_rising = dc1.rising - (falling[15] + slope*(dc1.rising_in - falling_in[15]))
+  destroy all
+  dc vsig 0 15m 1m
+  setplot const
+  let rising    = rising + 0.5*(dc1.outp - dc1.outn)
+  let rising_in = rising_in + 0.5*(dc1.inp - dc1.inn)
+
+  destroy all
+  dc vsig 0 -15m -1m
+  setplot const
+  let falling    = falling + 0.5*(dc1.outp - dc1.outn)
+  let falling_in = falling_in + 0.5*(dc1.inp - dc1.inn)
+end
+
+let slope = (rising[15] - falling[15])/(rising_in[15] - falling_in[15])
+let error_rising = rising - (falling[15] + slope*(rising_in - falling_in[15]))
 let error_falling = falling - (falling[15] + slope*(falling_in - falling_in[15]))
 let inl = 1e6*max(vecmax(abs(error_rising)), vecmax(abs(error_falling)))/3
 echo "inl_h_ppm = $&inl"

@@ -10,6 +10,11 @@
 .include benches/fixture.spice
 .include benches/nodeset_cfia.spice
 
+* range H and chopper phase 0, for the guesses
+.param range_select = 0
+.param chop_state   = 0
+.param dem_state    = 0
+
 Vdd     vdd         0    {vdd}
 Vlogic  vdd_logic   0    {vdd_logic}
 Ibias   vdd         ibias {2u*bias_scale}

@@ -1,15 +1,18 @@
 * stability: loop gain of both ranges and of the common-mode loop
 * ---------------------------------------------------------------------------
-* stability.sp    Loop gain broken at the pair gates, and at cm_loop
+* stability.sp    Loop gain at the pair gates, and at cm_loop
 * ---------------------------------------------------------------------------
-* The analog top is built here from its blocks, because the loop is broken
-* inside it. A 1 GH choke closes each loop at DC and opens it in the ac
-* sweep; the test signal enters through 1 F. A second gm_core hangs on the
-* divider side of the break, so the taps still see the chopped gate load.
+* The analog top is built here from its blocks, so that a test source can sit
+* between each divider tap and the gates that it drives. The loops stay
+* closed at DC. Each loop gain combines a voltage and a current injection at
+* the same point (Middlebrook), which holds for any impedance on either side
+* of the break, the chopped gate load included.
 
 .include benches/fixture.spice
 
 .param range_select = 0
+.param chop_state   = 0
+.param dem_state    = 0
 
 * ---------------------------------------------------------------------------
 * Supplies, bias and held logic
@@ -17,8 +20,8 @@
 Vdd     vdd         0    {vdd}
 Vlogic  vdd_logic   0    {vdd_logic}
 Ibias   vdd         ibias {2u*bias_scale}
-Vchop   chop        0    0
-Vdem    dem         0    0
+Vchop   chop        0    {chop_state*vdd_logic}
+Vdem    dem         0    {dem_state*vdd_logic}
 Vrange  range       0    {range_select*vdd_logic}
 Ven     en          0    {vdd_logic}
 
@@ -39,24 +42,17 @@ XOUT  vdd 0 xp_p xn_p xp_n xn_n outp outn nbias vbp_tail on onb output_stage
 XCM   vdd 0 cm_gate cmc nbias on onb cm_loop
 XDIV  outp outn fbp fbn cm h hb l lb vdd 0 feedback_divider
 
-* gate load on the divider side of the break
-XGML  vdd 0 inp inn fbp fbn fold_lp fold_ln vbp_tail vbp_casc p1 p1b p2 p2b m0 m0b m1 m1b gm_core
-Vfold_lp fold_lp 0 0.49
-Vfold_ln fold_ln 0 0.49
-
 * ---------------------------------------------------------------------------
-* Loop breaks
+* Injection points
 * ---------------------------------------------------------------------------
-Lbreak_p  fbp      gate_p   1G
-Lbreak_n  fbn      gate_n   1G
-Cinj_p    test_p   gate_p   1
-Cinj_n    test_n   gate_n   1
-Vtest_p   test_p   0        dc 0 ac 0.5
-Vtest_n   test_n   0        dc 0 ac -0.5
+* Each source carries the current from the gate side into the divider tap.
+Vinj_p    gate_p   fbp      dc 0 ac 0
+Vinj_n    gate_n   fbn      dc 0 ac 0
+Iinj_p    0        gate_p   dc 0 ac 0
+Iinj_n    0        gate_n   dc 0 ac 0
 
-Lbreak_cm cm       cm_gate  1G
-Cinj_cm   test_cm  cm_gate  1
-Vtest_cm  test_cm  0        dc 0 ac 0
+Vinj_cm   cm_gate  cm       dc 0 ac 0
+Iinj_cm   0        cm_gate  dc 0 ac 0
 
 * ---------------------------------------------------------------------------
 * ADC load, tracking
@@ -67,21 +63,34 @@ Vreset  reset   0 0
 XADCP outp vdd 0 ref track reset fixture_adc
 XADCN outn vdd 0 ref track reset fixture_adc
 
-.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(cm)={vdd/2} v(fbp)={vdd/2} v(fbn)={vdd/2}
-.nodeset v(gate_p)={vdd/2} v(gate_n)={vdd/2} v(cm_gate)={vdd/2} v(h)={vdd} v(hb)=0 v(l)=0 v(lb)={vdd}
-.nodeset v(xclk.range_high)=0 v(xclk.range_low)={vdd}
-.nodeset v(xp_p)={vdd-0.8} v(xp_n)={vdd-0.8} v(xn_p)=0.75 v(xn_n)=0.75
-.nodeset v(fold_p)=0.49 v(fold_n)=0.49 v(cmc)={vdd-1.1}
-.nodeset v(p1)={vdd} v(p1b)=0 v(p2)=0 v(p2b)={vdd} v(m0)={vdd} v(m0b)=0 v(m1)=0 v(m1b)={vdd}
-.nodeset v(on)={vdd} v(onb)=0 v(xclk.chop_high)=0 v(xclk.chop_low)={vdd}
-.nodeset v(xclk.dem_high)=0 v(xclk.dem_low)={vdd} v(xclk.en_high)={vdd} v(xclk.en_low)=0
+.include benches/nodeset_stability.spice
 
 .options reltol=1e-4
 
 .control
+* A failed analysis leaves the last plot current, and its vectors would be
+* read again. Each analysis therefore starts with no plots, and the voltage
+* ratio that the second analysis needs is kept in the const plot.
+
 * differential loop, range H
+destroy all
+alter vinj_p acmag = 0.5
+alter vinj_n acmag = 0.5
+alter vinj_n acphase = 180
 ac dec 40 10 1g
-let loop = -(v(fbp) - v(fbn))
+setplot const
+let kept_tv = -(ac1.fbp - ac1.fbn)/(ac1.gate_p - ac1.gate_n)
+
+destroy ac1
+alter vinj_p acmag = 0
+alter vinj_n acmag = 0
+alter iinj_p acmag = 0.5
+alter iinj_n acmag = 0.5
+alter iinj_n acphase = 180
+ac dec 40 10 1g
+let current_tap = i(vinj_p) - i(vinj_n)
+let ti = current_tap/(1 - current_tap)
+let loop = (kept_tv*ti - 1)/(kept_tv + ti + 2)
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
 meas ac crossover when loop_db=0 fall=1
@@ -94,8 +103,25 @@ echo "# range H crossover $&fc_khz kHz"
 * differential loop, range L
 alterparam range_select = 1
 reset
+destroy all
+unlet kept_tv
+alter vinj_p acmag = 0.5
+alter vinj_n acmag = 0.5
+alter vinj_n acphase = 180
 ac dec 40 10 1g
-let loop = -(v(fbp) - v(fbn))
+setplot const
+let kept_tv = -(ac1.fbp - ac1.fbn)/(ac1.gate_p - ac1.gate_n)
+
+destroy ac1
+alter vinj_p acmag = 0
+alter vinj_n acmag = 0
+alter iinj_p acmag = 0.5
+alter iinj_n acmag = 0.5
+alter iinj_n acphase = 180
+ac dec 40 10 1g
+let current_tap = i(vinj_p) - i(vinj_n)
+let ti = current_tap/(1 - current_tap)
+let loop = (kept_tv*ti - 1)/(kept_tv + ti + 2)
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
 meas ac crossover when loop_db=0 fall=1
@@ -105,14 +131,23 @@ let fc_khz = crossover/1e3
 echo "pm_l_deg = $&pm"
 echo "# range L crossover $&fc_khz kHz"
 
-* common-mode loop, differential loop closed
-alter vtest_p acmag = 0
-alter vtest_n acmag = 0
-alter vtest_cm acmag = 1
-alter lbreak_p = 1p
-alter lbreak_n = 1p
+* common-mode loop in range L, differential loop closed
+destroy all
+unlet kept_tv
+alter iinj_p acmag = 0
+alter iinj_n acmag = 0
+alter vinj_cm acmag = 1
 ac dec 40 10 1g
-let loop = -v(cm)
+setplot const
+let kept_tv = -ac1.cm/ac1.cm_gate
+
+destroy ac1
+alter vinj_cm acmag = 0
+alter iinj_cm acmag = 1
+ac dec 40 10 1g
+let current_tap = i(vinj_cm)
+let ti = current_tap/(1 - current_tap)
+let loop = (kept_tv*ti - 1)/(kept_tv + ti + 2)
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
 meas ac crossover when loop_db=0 fall=1

@@ -51,7 +51,7 @@ Vreset  reset   0 pulse(0 1 0.1u 2n 2n {half/2-0.2u} {half})
 XADCP outp vdd 0 ref track reset fixture_adc
 XADCN outn vdd 0 ref track reset fixture_adc
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=5e-4
 
 .control
 set wr_singlescale

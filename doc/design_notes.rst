@@ -55,8 +55,9 @@ With the output choppers of note 2 and the transient at reltol = 1e-3 it
 takes about 200 to 300. On a 200 us record, a run at reltol = 1e-3 and
 trtol = 100 moved the settled samples by 11 uV at the output against a run at
 reltol = 5e-4 and the default trtol, which is 0.001 % of full scale. The
-transfer, bridge and supply benches run at reltol = 1e-3 and trtol = 30, and
-the start-up, DC and ac benches at reltol = 1e-4.
+transfer, bridge and supply benches run at reltol = 1e-3 and trtol = 30,
+the start-up and recovery benches at reltol = 5e-4, and the DC and ac
+benches at reltol = 1e-4.
 
 6. Bridge bench too long for sign-off
 -------------------------------------
@@ -77,21 +78,35 @@ Transients that start from a supply ramp or from EN stopped with "timestep
 too small" within a few microseconds, at the IBIAS pin or the supply node,
 as long as the ADC load of note 3 was wrong and the supply had a 1 Ohm source
 with 1 nF of decoupling. With the load corrected, an ideal supply and
-reltol = 1e-4, the start-up bench runs the 10 us ramp in both ranges. The
-benches that start from EN use a bias source with compliance, because an
-ideal current source into an open switch has no operating point.
+reltol = 1e-4, the start-up bench ran the 10 us ramp in both ranges at tt
+and slow. At the fast corner it still stopped at 26 us, at the first chopper
+edge through the level shifters. At reltol = 5e-4 the start-up and recovery
+benches run at every corner. The benches that start from EN use a bias
+source with compliance, because an ideal current source into an open switch
+has no operating point.
 
 8. Operating point of the DC and ac benches
 -------------------------------------------
 
-After the ADC load of note 3 was corrected, the outputs carry only the
-divider and the sampling capacitors, and the operating point of the enabled
-analog top no longer converges from the node guesses in the inl, stability,
-cm and drift benches. gmin and source stepping fail as well, with more
-iterations, more stepping and a shunt conductance. The noise bench, with
-the same circuit, converged at the typical corner. The rows of these benches
-stay pending with this reason until the operating point is found another
-way.
+After the ADC load of note 3 was corrected, the operating point of the
+enabled analog top no longer converged from a few hand-written node guesses.
+The stability bench then opened each loop with a 1 GH choke and fed the test
+signal through 1 F. Its operating point fell back to a transient one, in which
+the 1 F capacitors held the gates at 0 V and both outputs sat at VDD, so the
+loop gain never crossed 0 dB and no phase margin was read. Two changes fixed
+it. benches/nodeset.py now settles the analog top in a transient at each
+corner and in both ranges, and writes a guess for every node outside the
+divider, one block for each corner. The stability bench keeps its loops
+closed at DC and reads each loop gain from a voltage and a current injection
+at the same point, so no choke or large capacitor enters the operating
+point. Its operating point now converges directly at all three corners.
+
+The inl, cm and drift benches sweep the input with ``dc``. Their ``op``
+converges from the guesses, but the first point of each ``dc`` sweep still
+reports a singular matrix at divider nodes and falls back to a transient
+operating point. At the typical corner that fallback ends in the right state
+(the inl endpoint slope is 99.96 in range H). Where it does not, the row has
+no figure and stays on the pending list.
 
 9. Step inside the last baseline sample
 ---------------------------------------
@@ -99,3 +114,17 @@ way.
 The pressure step was first applied at the CONV rising edge. The chopper
 restarts three CLK periods later, so the last sample of the baseline
 conversion already saw the step. The step is now applied at the restart.
+
+10. Common-mode loop phase margin
+---------------------------------
+
+The first stability run that converged read a common-mode phase margin of
+9.4° at 1.11 MHz at the typical corner, while the differential loops had
+86° (range H) and 70° (range L). The common-mode tap sits in the middle of
+the 200 kOhm divider, where the string's capacitance to substrate puts a pole
+near 1 MHz, close to the crossover of the common-mode loop. A cap_cmim lead
+capacitor from each output to the tap cancels that pole. With 2 pF a side the
+margin was 49.7°, with 4 pF 57.5° and with 6 pF 57.8°, so the divider has
+4 pF a side. The extra load on the outputs lowers the range L margin from
+70.0° to 64.8°. The stability runs at the slow and fast corners read 58.1°
+and 55.0° for the common-mode loop.

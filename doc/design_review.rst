@@ -47,20 +47,24 @@ The first review gave twelve findings, R1 to R12.
      - serious
      - R·C of each outer half is 129 ns, and the stability bench uses the
        drawn divider.
-     - stability, phase_margin_l: no figure, the operating point of the stability bench does not converge (pending)
+     - stability, phase_margin_l: 64.8° at tt, 66.1° at slow and 63.2° at
+       fast, with the 4 pF common-mode lead capacitors of design notes,
+       item 10, on the outputs
    * - R5
      - An averaged start-up measure could not show 20 us.
      - fatal
      - Settled at the first time after which the output matches its value
        whole chopper periods later within 15 mV, for the differential
        output and the common mode, with half of full scale applied.
-     - startup: 16.6 us at tt and 15.9 us at slow in both ranges, and ngspice stops at 26 us at fast (pending)
+     - startup: 11.8 us at tt, 10.6 us at slow and 11.2 us at fast, worst of
+       both ranges
    * - R6
      - RANGE was ignored after power-up until the first CONV.
      - serious
      - The range register follows the pin while EN is low and until the
        first synchronised CONV.
-     - startup in range L from power-up: at tt and slow the last chopper period reads gain times input in range L. The logic bench is
+     - startup in range L from power-up: at every corner the last chopper
+       period reads gain times input in range L. The logic bench is
        pending.
    * - R7
      - Conversions of 62.5 chopper periods leave the ripple in the reading.
@@ -92,7 +96,8 @@ The first review gave twelve findings, R1 to R12.
      - minor
      - Every gate-path switch at most 1 kOhm, bridge arms 10 um wide. rppd
        was checked to give 4kTR in .noise.
-     - noise: 31.96 nV/√Hz at tt and 35.04 nV/√Hz at fast, no figure at slow (pending)
+     - noise: 31.96 nV/√Hz at tt, 29.82 nV/√Hz at slow and 35.04 nV/√Hz at
+       fast
    * - R12
      - The ripple is G·(VosA − VosB), which pushes full scale towards the
        rails at 3.0 V.
@@ -122,7 +127,12 @@ The second review gave five further cases. Each is kept with its outcome.
        the whole tail with the outputs high, so each source rises from 11 uA
        to 26 uA, above the 20 uA needed. The first operating point showed the
        latch (design notes, item 1).
-     - Fixed. The start-up bench recovers from power-up at tt and slow. Recovery from both outputs held at VDD at every corner is not run yet and is on the pending list.
+     - Fixed. The recovery bench holds the gates of the four output devices
+       at 0 V until 40 us, so both outputs and the gates of pair B sit at
+       VDD, and then releases them in range H. The outputs settle 2.5 us
+       after the release at tt, 2.8 us at slow and 2.3 us at fast, against
+       the 20 us of the start-up row (row recovery of the project's
+       configuration).
    * - 2
      - A start-up row passes an amplifier latched at a rail, and range H is
        not run.
@@ -130,7 +140,8 @@ The second review gave five further cases. Each is kept with its outcome.
      - The start-up reading fails unless the last chopper period's mean
        differential output is within 2 % of gain times input and the common
        mode within 50 mV of VDD/2. The bench runs range L and then range H.
-     - Fixed. startup checks the final state in both ranges, met at tt and slow.
+     - Fixed. startup checks the final state in both ranges, met at every
+       corner.
    * - 3
      - The ripple budget leaves out the sinks and sources of the folded
        cascode.

@@ -94,13 +94,14 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="measure.startup")
     parser.add_argument("record", type=Path)
     parser.add_argument("--period", type=float, required=True, help="chopper period, s")
-    parser.add_argument("--t0", type=float, required=True, help="start of the supply ramp, s")
+    parser.add_argument("--t0", type=float, required=True, help="start of the supply ramp or the release, s")
     parser.add_argument("--gain", type=float, required=True)
     parser.add_argument("--vin", type=float, required=True, help="differential input, V")
     parser.add_argument("--vdd", type=float, required=True, help="V")
     parser.add_argument("--tolerance", type=float, default=0.015, help="V")
     parser.add_argument("--gain-tolerance", type=float, default=0.02, help="fraction of gain * vin")
     parser.add_argument("--cm-tolerance", type=float, default=0.05, help="V")
+    parser.add_argument("--name", default="settle_us", help="name of the printed figure")
     args = parser.parse_args(argv)
 
     target = Target(args.gain, args.vin, args.vdd, args.gain_tolerance, args.cm_tolerance)
@@ -110,7 +111,7 @@ def main(argv: list[str] | None = None) -> int:
         print(f"measure.startup: {error}", file=sys.stderr)
         return 1
 
-    print(f"settle_us = {1e6 * settle:.6g}")
+    print(f"{args.name} = {1e6 * settle:.6g}")
     return 0
 
 

@@ -17,7 +17,7 @@ XRREF1 rtop  ref   vss   rhigh w=1u l=240u                 ; 330 kOhm, 5 uA at 3
 XRREF2 ref   vss   vss   rhigh w=1u l=240u
 
 * ---------------------------------------------------------------------------
-* Degenerated sense pair
+* Sense pair
 * ---------------------------------------------------------------------------
 XMCS   cmc   cm    tail  vss  sg13_hv_nmos w=2u  l=8u      ; sense side, 2 uA at balance, gm/ID near 5
 XMCR   vdd   ref   tail  vss  sg13_hv_nmos w=10u l=8u      ; reference side, 10 uA at balance
@@ -26,7 +26,7 @@ XMCT   tail  nbias vss   vss  sg13_hv_nmos w=32u l=16u     ; 12 uA tail, 6x the 
 * ---------------------------------------------------------------------------
 * Source control diode
 * ---------------------------------------------------------------------------
-XMCD   cmc   cmc   vdd   vdd  sg13_hv_pmos w=4u  l=4u      ; 2 uA, the controlled sources are 2x
+XMCD   cmc   cmc   vdd   vdd  sg13_hv_pmos w=4u  l=4u      ; 2 uA, the controlled sources are 1.5x
 XMCK   cmc   on    vdd   vdd  sg13_hv_pmos w=1u  l=0.45u   ; power-down clamp
 
 * estimated wire loads

@@ -29,6 +29,11 @@ RANGE_L_MIN_AREA_UM2 = 12000.0
 SWITCH_NMOS = "w=10u  l=0.45u"
 SWITCH_PMOS = "w=20u  l=0.45u"
 
+# The string's capacitance to substrate puts a pole near 1 MHz at the cm tap,
+# where the common-mode loop crosses over. A lead capacitor from each output
+# to cm cancels it. 51.64 um square is 4 pF of cap_cmim.
+LEAD_CAPACITOR = "w=51.64u l=51.64u"
+
 WIRE_LOADS = (
     ("lp", "20f"),
     ("hp", "20f"),
@@ -128,6 +133,10 @@ def netlist():
             switches.append([f"XMswitch_{tap}_pmos", feedback, select_bar, tap, "vdd",
                              "sg13_hv_pmos", SWITCH_PMOS])
     lines += section("Range switches", switches)
+
+    leads = [[f"XClead_{side}", f"out{side}", "cm", "cap_cmim", LEAD_CAPACITOR, "; 4 pF"]
+             for side in ("p", "n")]
+    lines += section("Common-mode lead capacitors", leads)
 
     loads = [[f"Cwire_{node}", node, "vss", value, "; estimated wire load"]
              for node, value in WIRE_LOADS]

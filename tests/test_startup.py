@@ -100,9 +100,9 @@ def test_record_shorter_than_two_periods_fails(write_record):
 # ---------------------------------------------------------------------------
 # Command line
 # ---------------------------------------------------------------------------
-def run(root, path):
+def run(root, path, *extra):
     command = [sys.executable, "-m", "measure.startup", str(path), "--period", "40e-6", "--t0", "10e-6",
-               "--gain", "20", "--vin", "37.5e-3", "--vdd", "3.3"]
+               "--gain", "20", "--vin", "37.5e-3", "--vdd", "3.3", *extra]
     return subprocess.run(command, cwd=root, capture_output=True, text=True)
 
 
@@ -112,6 +112,15 @@ def test_command_prints_settling(root, write_record):
 
     assert done.returncode == 0
     assert name == "settle_us"
+    assert float(value) == pytest.approx(1e6 * SETTLE, abs=1e6 * STEP)
+
+
+def test_command_names_the_figure(root, write_record):
+    done = run(root, write_record(outputs(*first_order())), "--name", "recovery_us")
+    name, value = done.stdout.strip().split(" = ")
+
+    assert done.returncode == 0
+    assert name == "recovery_us"
     assert float(value) == pytest.approx(1e6 * SETTLE, abs=1e6 * STEP)
 
 
