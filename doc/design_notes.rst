@@ -128,3 +128,24 @@ margin was 49.7°, with 4 pF 57.5° and with 6 pF 57.8°, so the divider has
 4 pF a side. The extra load on the outputs lowers the range L margin from
 70.0° to 64.8°. The stability runs at the slow and fast corners read 58.1°
 and 55.0° for the common-mode loop.
+
+11. Cascodes of the folded cascode in triode
+--------------------------------------------
+
+Range H read a gain error of -0.27 % at the fast corner in the bridge bench,
+and the transfer bench read every mismatch sample between -0.26 % and
+-0.33 %. The DC loop gain of range H in the stability deck was 66.9 dB at tt
+and 51.3 dB at fast, and the gain from the pair gates to the X nodes was
+4110 at tt and 749 at fast. The cascode gates came from weak diodes of
+1 um by 12 um, which put the PMOS cascode gates at VDD - 1.98 V and the NMOS
+cascode gates at 1.33 V. The X nodes sit at the gate voltages of the output
+devices, VDD - 0.85 V and 0.74 V at tt, so the PMOS cascodes had 0.08 V
+across them at tt and 0.04 V at fast, and the NMOS cascodes 0.23 V and
+0.09 V. Both were in triode. The diodes are now 1 um by 5 um (PMOS) and
+1 um by 6 um (NMOS). The PMOS cascode gates sit at VDD - 1.49 V, the folding
+nodes at 0.34 V (tt) and 0.39 V (fast), and the cascodes keep 0.39 V and
+0.28 V at tt and 0.22 V and 0.28 V at fast. The gain to the X nodes is 7770
+at tt and 3970 at fast. A transfer run and a bridge run at fast without
+mismatch then read -0.049 % in range H, against -0.27 % before. With less
+headroom for the sources, the release from both outputs at VDD takes 5.4 us
+at slow instead of 2.8 us.

@@ -24,13 +24,13 @@ XMN2   vbp_src   nbias  vss  vss  sg13_hv_nmos w=5.33u l=16u    ; 2 uA into the 
 XMP2   vbp_src   vbp_src vdd vdd  sg13_hv_pmos w=4u    l=8u     ; fixed cascode sources are 4x (8 uA)
 
 XMN3   vbp_casc  nbias  vss  vss  sg13_hv_nmos w=5.33u l=16u    ; 2 uA into the cascode-gate diode
-XMP3   vbp_casc  vbp_casc vdd vdd sg13_hv_pmos w=1u    l=12u    ; weak diode, sets VDD-1.15 V on cascode gates
+XMP3   vbp_casc  vbp_casc vdd vdd sg13_hv_pmos w=1u    l=5u     ; VDD-1.5 V, sources keep 0.45 V, cascodes 0.22 V at fast
 
 * ---------------------------------------------------------------------------
 * NMOS cascode gate
 * ---------------------------------------------------------------------------
 XMP4   vbn_casc  vbp_tail vdd vdd sg13_hv_pmos w=4u    l=4u     ; 2 uA from the tail mirror
-XMN4   vbn_casc  vbn_casc vss vss sg13_hv_nmos w=1u    l=12u    ; weak diode, keeps folding nodes near 0.4 V
+XMN4   vbn_casc  vbn_casc vss vss sg13_hv_nmos w=1u    l=6u     ; 1.12 V, folding nodes near 0.34 V, cascodes 0.28 V at fast
 
 * ---------------------------------------------------------------------------
 * Power-down clamps
