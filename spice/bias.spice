@@ -30,7 +30,7 @@ XMP3   vbp_casc  vbp_casc vdd vdd sg13_hv_pmos w=1u    l=5u     ; VDD-1.5 V, sou
 * NMOS cascode gate
 * ---------------------------------------------------------------------------
 XMP4   vbn_casc  vbp_tail vdd vdd sg13_hv_pmos w=4u    l=4u     ; 2 uA from the tail mirror
-XMN4   vbn_casc  vbn_casc vss vss sg13_hv_nmos w=1u    l=6u     ; 1.12 V, folding nodes near 0.34 V, cascodes 0.28 V at fast
+XMN4   vbn_casc  vbn_casc vss vss sg13_hv_nmos w=1u    l=9u     ; 1.21 V, sinks keep 0.43 V, cascodes 0.17 V at fast
 
 * ---------------------------------------------------------------------------
 * Power-down clamps
