@@ -22,6 +22,10 @@ Vlogic  vdd_logic   0    pwl(0 0 10u {vdd_logic})
 * bias source of a PMOS mirror, which leaves the pin near VDD while EN is low
 Bbias   vdd         ibias i = 2u*bias_scale*0.5*(1 + tanh((v(vdd, ibias) - 0.1)/0.03))
 Cbias   ibias       0     1p
+* Output resistance of that mirror. Without it the pin floats while EN is
+* low, and a run at tt stopped with "timestep too small" at the pin during
+* the supply ramp.
+Rbias   vdd         ibias 1G
 
 * ---------------------------------------------------------------------------
 * Output-device gates held at 0 V until the release

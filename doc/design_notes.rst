@@ -81,7 +81,10 @@ with 1 nF of decoupling. With the load corrected, an ideal supply and
 reltol = 1e-4, the start-up bench ran the 10 us ramp in both ranges at tt
 and slow. At the fast corner it still stopped at 26 us, at the first chopper
 edge through the level shifters. At reltol = 5e-4 the start-up and recovery
-benches run at every corner. The benches that start from EN use a bias
+benches run at every corner. After the bias change of note 12, the start-up
+bench stopped at tt at 4.5 us at the IBIAS pin, which floated while EN was
+low. The bias source of both benches now has a 1 GOhm output resistance, as
+the PMOS mirror that it stands for has, and the bench runs at every corner. The benches that start from EN use a bias
 source with compliance, because an ideal current source into an open switch
 has no operating point.
 
@@ -141,11 +144,27 @@ and 51.3 dB at fast, and the gain from the pair gates to the X nodes was
 cascode gates at 1.33 V. The X nodes sit at the gate voltages of the output
 devices, VDD - 0.85 V and 0.74 V at tt, so the PMOS cascodes had 0.08 V
 across them at tt and 0.04 V at fast, and the NMOS cascodes 0.23 V and
-0.09 V. Both were in triode. The diodes are now 1 um by 5 um (PMOS) and
-1 um by 6 um (NMOS). The PMOS cascode gates sit at VDD - 1.49 V, the folding
-nodes at 0.34 V (tt) and 0.39 V (fast), and the cascodes keep 0.39 V and
-0.28 V at tt and 0.22 V and 0.28 V at fast. The gain to the X nodes is 7770
-at tt and 3970 at fast. A transfer run and a bridge run at fast without
-mismatch then read -0.049 % in range H, against -0.27 % before. With less
-headroom for the sources, the release from both outputs at VDD takes 5.4 us
-at slow instead of 2.8 us.
+0.09 V. Both were in triode. The PMOS diode is now 1 um by 5 um, which puts
+the PMOS cascode gates at VDD - 1.49 V and leaves 0.39 V across the PMOS
+cascodes at tt and 0.22 V at fast. The NMOS diode went first to 1 um by
+6 um, and then to 1 um by 9 um for the reason of note 12. With both, the
+gain to the X nodes is 20,600 at tt and 4050 at fast. With less headroom
+for the sources, the release from both outputs at VDD takes 5.4 us at slow
+instead of 2.8 us.
+
+12. Unchopped offset from the NMOS cascodes
+-------------------------------------------
+
+With the NMOS diode at 1 um by 6 um, the folding nodes sat at 0.34 V and the
+sinks close to triode. The whole sign-off run then read an offset of 53 uV
+(tt), 47 uV (slow) and 59 uV (fast) at 3σ over 10 samples, against 7.6 uV
+before. The NMOS cascodes sit after the sink-side chopper, so their
+threshold mismatch is not chopped, and it reaches the X nodes through the
+output conductance of the sinks. An operating point of the stability deck
+with 1 mV in series with one cascode gate moved the differential output by
+1.78 mV at tt with the 6 um diode, 0.26 mV with the 12 um diode and
+0.44 mV with a 9 um diode, in both chopper states alike. The 9 um diode
+keeps the sinks at 0.43 V (tt) and 0.49 V (fast), and the NMOS cascodes at
+0.31 V and 0.17 V. The gain to the X nodes at fast, 4050, is close to the
+5110 of an 8 um diode and well above the 2650 of a 10 um diode, where the
+cascodes start to leave saturation.
