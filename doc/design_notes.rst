@@ -3,7 +3,9 @@ Design notes
 
 Each entry is a design failure met while the first whole circuit was built,
 with its cause and its fix. The runs named are ``signoff sim`` runs of one
-bench at the typical corner on the schematic.
+bench on the schematic, at the typical corner unless another corner is
+named, or operating points and ac runs of the deck that such a run of the
+stability bench writes. Figures from the whole sign-off run in CI say so.
 
 1. Outputs latched at VDD
 -------------------------
@@ -129,8 +131,8 @@ near 1 MHz, close to the crossover of the common-mode loop. A cap_cmim lead
 capacitor from each output to the tap cancels that pole. With 2 pF a side the
 margin was 49.7°, with 4 pF 57.5° and with 6 pF 57.8°, so the divider has
 4 pF a side. The extra load on the outputs lowers the range L margin from
-70.0° to 64.8°. The stability runs at the slow and fast corners read 58.1°
-and 55.0° for the common-mode loop.
+70.0° to 64.8°. With the bias of note 11, the whole sign-off run in CI
+reads 59.1° (tt), 61.5° (slow) and 55.9° (fast) for the common-mode loop.
 
 11. Cascodes of the folded cascode in triode
 --------------------------------------------

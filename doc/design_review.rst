@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any circuit was designed, and a second review of
 the plan followed. Each finding below is a failing case worked by hand
 through the plan. The table gives the fix and the run that covers it, with
-the result of that run on the schematic. Runs are ``signoff sim`` or
-``signoff run`` of signoff/bolmira.toml at the corners named.
+the result of that run on the schematic. The results are those of the
+whole ``signoff run`` of signoff/bolmira.toml in CI on 2026-12-20, unless a
+row names a ``signoff sim`` run.
 
 1. Findings of the first review
 -------------------------------
@@ -28,26 +29,29 @@ The first review gave twelve findings, R1 to R12.
      - One 1 kOhm unit cell for every resistor, sense sections as
        series-parallel arrays of 4388 um² (H) and 14,262 um² (L).
      - transfer, gain_error_h and gain_error_l over 10 samples at every
-       corner: range L met at every corner, range H met at tt and slow and missed at fast, where each sample reads -0.26 % to -0.33 % (pending)
+       corner: met at every corner, worst 3σ -0.160 % (H) and -0.061 % (L),
+       both at fast, after the cascode bias fix of design notes, item 11
    * - R2
      - The chopped gate capacitance behind the sense taps cost 0.15 % in
        range L.
      - fatal
      - 200 kOhm string, switches of at most 1 kOhm (505 Ohm at the slow
        corner).
-     - transfer, gain_error_l: met at every corner, worst sample -0.11 % at fast
+     - transfer, gain_error_l: met at every corner, worst sample -0.052 %
+       at fast
    * - R3
      - The DEM residual at ±75 mV is about three times Δ²/2.
      - serious
      - Pairs at gm/ID 14, tails of 160 um² at gm/ID 6.
      - transfer at range L full scale over mismatch at the slow corner:
-       range L within -0.014 % to +0.017 % at slow. model_agreement is pending with the model.
+       range L within -0.041 % to +0.013 % at slow. model_agreement is
+       pending with the model.
    * - R4
      - The divider's distributed capacitance costs up to 33° in range L.
      - serious
      - R·C of each outer half is 129 ns, and the stability bench uses the
        drawn divider.
-     - stability, phase_margin_l: 64.8° at tt, 66.1° at slow and 63.2° at
+     - stability, phase_margin_l: 65.7° at tt, 66.1° at slow and 65.1° at
        fast, with the 4 pF common-mode lead capacitors of design notes,
        item 10, on the outputs
    * - R5
@@ -71,7 +75,8 @@ The first review gave twelve findings, R1 to R12.
      - serious
      - CONV period a whole multiple of 64 CLK periods, one sample at the end
        of each chopper half-period.
-     - transfer (offset) and bridge: offset within -4.3 uV and +4.7 uV over 30 samples, bridge within ±0.05 % at tt and slow
+     - transfer (offset) and bridge: offset within -7.3 uV and +6.3 uV over
+       30 samples, bridge within -0.049 % and -0.001 % at every corner
    * - R8
      - The model could not agree within 0.05 % without the divider ratio
        and gate loading of each sample.
@@ -84,7 +89,8 @@ The first review gave twelve findings, R1 to R12.
      - CLK is a digital clock into d_cosim. The whole-circuit edges still
        cost about 540 timepoints a half-period, so sign-off uses
        conversions of 256 CLK periods and ``make bridge-long`` runs 4096.
-     - bridge: 13,691 timepoints and 304 s of CPU time a run at tt, six runs in sign-off
+     - bridge: 13,065 to 14,001 timepoints and 165 s to 174 s of analysis
+       time a run, six runs in sign-off
    * - R10
      - A CONV of 2 CLK periods ends before the sequencer acts.
      - minor
@@ -96,14 +102,16 @@ The first review gave twelve findings, R1 to R12.
      - minor
      - Every gate-path switch at most 1 kOhm, bridge arms 10 um wide. rppd
        was checked to give 4kTR in .noise.
-     - noise: 31.96 nV/√Hz at tt, 29.82 nV/√Hz at slow and 35.04 nV/√Hz at
+     - noise: 31.99 nV/√Hz at tt, 29.84 nV/√Hz at slow and 35.07 nV/√Hz at
        fast
    * - R12
      - The ripple is G·(VosA − VosB), which pushes full scale towards the
        rails at 3.0 V.
      - minor
      - Output stage linear from 0.65 V to 2.35 V at 3.0 V.
-     - transfer at full scale at the slow corner: gain error -0.05 % to +0.01 % at slow over 10 samples, so no sample clipped
+     - transfer at full scale at the slow corner: gain error -0.059 % to
+       +0.042 % (H) and -0.041 % to +0.013 % (L) over 10 samples, so no
+       sample clipped
 
 2. Findings of the second review
 --------------------------------
@@ -129,8 +137,8 @@ The second review gave five further cases. Each is kept with its outcome.
        latch (design notes, item 1).
      - Fixed. The recovery bench holds the gates of the four output devices
        at 0 V until 40 us, so both outputs and the gates of pair B sit at
-       VDD, and then releases them in range H. The outputs settle 2.5 us
-       after the release at tt, 2.8 us at slow and 2.3 us at fast, against
+       VDD, and then releases them in range H. The outputs settle 4.7 us
+       after the release at tt, 5.8 us at slow and 3.9 us at fast, against
        the 20 us of the start-up row (row recovery of the project's
        configuration).
    * - 2
@@ -149,7 +157,9 @@ The second review gave five further cases. Each is kept with its outcome.
      - Sinks of 1280 um² at gm/ID 5 and sources of 128 um², so the sinks add
        about 90 mV (3σ) to the pairs' 150 mV. The transfer bench reads full
        scale over mismatch at 3.0 V.
-     - Partly handled. The transfer bench at full scale and 3.0 V over 10 samples reads -0.05 % to +0.01 %. The run with the 3σ total offset applied is on the pending list.
+     - Partly handled. The transfer bench at full scale and 3.0 V over 10
+       samples reads -0.059 % to +0.042 % in range H. The run with the 3σ
+       total offset applied is on the pending list.
    * - 4
      - The whole-circuit rows pass with DEM or chopping dead.
      - serious

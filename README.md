@@ -36,36 +36,44 @@ rtl/sequencer.sv through ngspice's d_cosim with Verilator.
 ## 2. Results
 
 The table gives each row of the specification with its worst figure from
-the `signoff run` of this revision on 2026-12-19 (the run that CI repeats).
-Every figure comes from the schematic, at the corners tt (3.3 V, 27 C), slow
-(ss, 3.0 V, -20 C) and fast (ff, 3.6 V, 85 C). Gain error and offset are
-over 10 mismatch samples a corner.
+the `signoff run` of this revision in CI on 2026-12-20, which ended SIGNOFF
+OPEN. Every figure comes from the schematic, at the corners tt (3.3 V,
+27 C), slow (ss, 3.0 V, -20 C) and fast (ff, 3.6 V, 85 C). Gain error and
+offset are over 10 mismatch samples a corner.
 
 | Row | Limit | Figure (schematic) | Status |
 |---|---|---|---|
-| function_tt, bridge step at tt | ±0.25 % | -0.045 % (H), -0.009 % (L) | met |
-| function, bridge step at every corner | ±0.25 % | -0.270 % at fast, range H | missed at fast |
-| gain_error_h | ±0.25 % (3σ) | -0.392 % (3σ at fast) | missed at fast |
-| gain_error_l | ±0.25 % (3σ) | -0.115 % (3σ at fast) | met |
-| offset | ±40 µV (3σ) | 7.6 µV (3σ at tt) | met |
-| noise_h | 40 nV/√Hz | 35.0 nV/√Hz at fast, no figure at slow | pending |
+| function_tt, bridge step at tt | ±0.25 % | -0.0077 % (H), -0.0015 % (L) | met |
+| function, bridge step at every corner | ±0.25 % | -0.049 % at fast, range H | met |
+| gain_error_h | ±0.25 % (3σ) | -0.160 % (3σ at fast) | met |
+| gain_error_l | ±0.25 % (3σ) | -0.061 % (3σ at fast) | met |
+| offset | ±40 µV (3σ) | 12.5 µV (3σ at fast) | met |
+| noise_h | 40 nV/√Hz | 35.1 nV/√Hz at fast | met |
 | supply_current | 300 µA | 168 µA at tt | met |
-| startup | 20 µs | 16.6 µs at tt, 15.9 µs at slow, stops at fast | pending |
-| inl_h | 500 ppm | no figure at tt and slow | pending |
-| phase_margin_h, _l, _cm | 50° | no figure | pending |
-| cm_gain_change, gain_drift | stretch | no figure | printed only |
+| startup | 20 µs | 11.8 µs at tt | met |
+| inl_h | 500 ppm | 1.7 ppm at fast | met |
+| phase_margin_h | 50° | 85.2° at fast | met |
+| phase_margin_l | 50° | 65.1° at fast | met |
+| phase_margin_cm | 50° | 55.9° at fast | met |
+| cm_gain_change (stretch) | 0.05 % | 0.039 % at tt | met |
+| gain_drift (stretch) | 10 ppm/°C | 4.3 ppm/°C at fast | met |
+| recovery (project row) | 20 µs | 5.8 µs at slow | met |
 | model, logic and flow rows | | not built | pending |
 
-The bridge records of that run, at the typical corner, are plotted in
+The recovery row is the project's own. It releases the amplifier from both
+outputs held at VDD, where the divider cuts off pair B, and reads the
+settling time as the start-up row does.
+
+The bridge records of that run at the typical corner are plotted in
 doc/plots/bridge_step.png, which doc/plots/bridge_step.py generates from the
 two bridge.dat files (`PYTHONPATH=. python3 doc/plots/bridge_step.py H L`).
 The spikes are the chopper edges and the ADC sampling kicks.
 
-Every unmet row is in signoff/pending with its reason. The whole CI run took
-67 minutes on 8 cores, against an aim of 30. A transfer run takes about 430 s
-of CPU time and 25,000 timepoints, a bridge run about 300 s and 13,700. The noise figure is an
-estimate from .noise of the amplifier with its choppers held, as ngspice has
-no periodic noise analysis.
+Every unmet or unbuilt row is in signoff/pending with its reason. The whole
+CI run took 20 minutes on 8 cores. A transfer run takes 215 s to 279 s of
+analysis time and about 23,000 timepoints, a bridge run 165 s to 174 s and
+13,000 to 14,000. The noise figure is an estimate from .noise of the
+amplifier with its choppers held, as ngspice has no periodic noise analysis.
 
 ## 3. Tools
 
@@ -92,6 +100,8 @@ and then the whole sign-off, and prints the pending list:
 CI runs `.ci/run`, which installs the Python packages and calls `make test`.
 `make bridge-long` runs the bridge bench with conversions of 4096 CLK periods
 at the typical corner, which takes hours and is not part of sign-off.
+`make nodesets` regenerates the operating-point guesses of the DC and ac
+benches after a change to a block.
 
 ## 5. Contents
 
