@@ -46,32 +46,26 @@ Cload_n outn 0 4p
 * A failed analysis leaves the last plot current, and its vectors would be
 * read again. Each analysis starts with no plots, and the sums are kept in
 * the const plot.
-let gain_low = 0
-let gain_high = 0
+let gains = vector(2)*0
 
 foreach chop 0 1
   foreach dem 0 1
     alterparam chop_state = $chop
     alterparam dem_state = $dem
-    alterparam input_cm = 1.2
-    reset
-    destroy all
-    dc vsig 0 15m 15m
-    setplot const
-    let gain_low = gain_low + 0.25*(dc1.outp[1] - dc1.outn[1] - dc1.outp[0] + dc1.outn[0])/(dc1.inp[1] - dc1.inn[1] - dc1.inp[0] + dc1.inn[0])
-
-    alterparam chop_state = $chop
-    alterparam dem_state = $dem
-    alterparam input_cm = 1.7
-    reset
-    destroy all
-    dc vsig 0 15m 15m
-    setplot const
-    let gain_high = gain_high + 0.25*(dc1.outp[1] - dc1.outn[1] - dc1.outp[0] + dc1.outn[0])/(dc1.inp[1] - dc1.inn[1] - dc1.inp[0] + dc1.inn[0])
+    let slot = 0
+    foreach common_mode 1.2 1.7
+      alterparam input_cm = $common_mode
+      reset
+      destroy all
+      dc vsig 0 15m 15m
+      setplot const
+      let gains[slot] = gains[slot] + 0.25*(dc1.outp[1] - dc1.outn[1] - dc1.outp[0] + dc1.outn[0])/(dc1.inp[1] - dc1.inn[1] - dc1.inp[0] + dc1.inn[0])
+      let slot = slot + 1
+    end
   end
 end
 
-let change = 100*abs(gain_high - gain_low)/gain_low
+let change = 100*abs(gains[1] - gains[0])/gains[0]
 echo "gain_change_pct = $&change"
 .endc
 .end

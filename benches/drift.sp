@@ -45,32 +45,26 @@ Cload_n outn 0 4p
 * A failed analysis leaves the last plot current, and its vectors would be
 * read again. Each analysis starts with no plots, and the sums are kept in
 * the const plot.
-let gain_cold = 0
-let gain_hot = 0
+let gains = vector(2)*0
 
 foreach chop 0 1
   foreach dem 0 1
     alterparam chop_state = $chop
     alterparam dem_state = $dem
-    reset
-    option temp = -20
-    destroy all
-    dc vsig 0 15m 15m
-    setplot const
-    let gain_cold = gain_cold + 0.25*(dc1.outp[1] - dc1.outn[1] - dc1.outp[0] + dc1.outn[0])/(dc1.inp[1] - dc1.inn[1] - dc1.inp[0] + dc1.inn[0])
-
-    alterparam chop_state = $chop
-    alterparam dem_state = $dem
-    reset
-    option temp = 85
-    destroy all
-    dc vsig 0 15m 15m
-    setplot const
-    let gain_hot = gain_hot + 0.25*(dc1.outp[1] - dc1.outn[1] - dc1.outp[0] + dc1.outn[0])/(dc1.inp[1] - dc1.inn[1] - dc1.inp[0] + dc1.inn[0])
+    let slot = 0
+    foreach temperature -20 85
+      reset
+      option temp = $temperature
+      destroy all
+      dc vsig 0 15m 15m
+      setplot const
+      let gains[slot] = gains[slot] + 0.25*(dc1.outp[1] - dc1.outn[1] - dc1.outp[0] + dc1.outn[0])/(dc1.inp[1] - dc1.inn[1] - dc1.inp[0] + dc1.inn[0])
+      let slot = slot + 1
+    end
   end
 end
 
-let drift = 1e6*abs(gain_hot - gain_cold)/gain_cold/105
+let drift = 1e6*abs(gains[1] - gains[0])/gains[0]/105
 echo "gain_drift_ppm_per_c = $&drift"
 .endc
 .end

@@ -22,7 +22,6 @@ RULE = "* " + "-" * 75
 # Settling runs
 # ---------------------------------------------------------------------------
 LIMITS = ROOT / "signoff" / "bolmira.limits.toml"
-RAMP = 10e-6
 STOP = 60e-6
 STEP = 20e-9
 
@@ -59,8 +58,8 @@ def corners():
 def deck(corner, setting, raw):
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     process = f"mos_{corner['process']}"
-    params = corner.get("params", {})
-    levels = SETTINGS[setting]
+    params = dict(corner.get("params", {}))
+    params.update({PARAMETERS[name]: level for name, level in SETTINGS[setting].items()})
     lines = [f"* settling run at {corner['name']}, {setting} high",
              f".lib {models / 'cornerMOSlv.lib'} {process}",
              f".lib {models / 'cornerMOShv.lib'} {process}",
@@ -72,25 +71,7 @@ def deck(corner, setting, raw):
     lines += [f".include {ROOT / 'spice' / block}.spice" for block in BLOCKS]
     lines += [
         f".include {ROOT / 'benches' / 'fixture.spice'}",
-        f"Vdd     vdd        0  pwl 0 0 {RAMP} {{vdd}}",
-        "Vlogic  vdd_logic  0  {vdd_logic}",
-        "Ibias   vdd        ibias  {2u*bias_scale}",
-        "Vsig    vsig  0  0",
-        "XBRIDGE vdd 0 inp inn vsig fixture_bridge",
-        f"Vchop   chop_source   0  {{{levels['chop']}*vdd_logic}}",
-        "Rchop   chop_source   chop  1k",
-        f"Vdem    dem_source    0  {{{levels['dem']}*vdd_logic}}",
-        "Rdem    dem_source    dem   1k",
-        f"Vrange  range_source  0  {{{levels['range']}*vdd_logic}}",
-        "Rrange  range_source  range 1k",
-        "Ren     vdd_logic en 1k",
-        "XDUT vdd 0 vdd_logic inp inn outp outn ibias chop dem range en cfia",
-        "Vref    ref    0  {vdd/2}",
-        "Vtrack  track  0  1",
-        "Vreset  reset  0  0",
-        "XADCP outp vdd 0 ref track reset fixture_adc",
-        "XADCN outn vdd 0 ref track reset fixture_adc",
-        ".options method=gear reltol=1e-4",
+        f".include {ROOT / 'benches' / 'settle_cfia.spice'}",
         ".control",
         f"tran {STEP} {STOP}",
         "set filetype=binary",

@@ -71,65 +71,43 @@ XADCN outn vdd 0 ref track reset fixture_adc
 * A failed analysis leaves the last plot current, and its vectors would be
 * read again. Each analysis therefore starts with no plots, and the voltage
 * ratio that the second analysis needs is kept in the const plot.
+set ranges = ( h l )
+let kept_tv = 0
 
-* differential loop, range H
-destroy all
-alter vinj_p acmag = 0.5
-alter vinj_n acmag = 0.5
-alter vinj_n acphase = 180
-ac dec 40 10 1g
-setplot const
-let kept_tv = -(ac1.fbp - ac1.fbn)/(ac1.gate_p - ac1.gate_n)
+* differential loop, ranges H and L
+foreach select 0 1
+  let slot = $select + 1
+  set range = $ranges[$&slot]
+  alterparam range_select = $select
+  reset
+  destroy all
+  unlet kept_tv
+  alter vinj_p acmag = 0.5
+  alter vinj_n acmag = 0.5
+  alter vinj_n acphase = 180
+  ac dec 40 10 1g
+  setplot const
+  let kept_tv = -(ac1.fbp - ac1.fbn)/(ac1.gate_p - ac1.gate_n)
 
-destroy ac1
-alter vinj_p acmag = 0
-alter vinj_n acmag = 0
-alter iinj_p acmag = 0.5
-alter iinj_n acmag = 0.5
-alter iinj_n acphase = 180
-ac dec 40 10 1g
-let current_tap = i(vinj_p) - i(vinj_n)
-let ti = current_tap/(1 - current_tap)
-let loop = (kept_tv*ti - 1)/(kept_tv + ti + 2)
-let loop_db = db(loop)
-let loop_deg = 180/pi*cph(loop)
-meas ac crossover when loop_db=0 fall=1
-meas ac phase find loop_deg at=crossover
-let pm = 180 + phase
-let fc_khz = crossover/1e3
-echo "pm_h_deg = $&pm"
-echo "# range H crossover $&fc_khz kHz"
-
-* differential loop, range L
-alterparam range_select = 1
-reset
-destroy all
-unlet kept_tv
-alter vinj_p acmag = 0.5
-alter vinj_n acmag = 0.5
-alter vinj_n acphase = 180
-ac dec 40 10 1g
-setplot const
-let kept_tv = -(ac1.fbp - ac1.fbn)/(ac1.gate_p - ac1.gate_n)
-
-destroy ac1
-alter vinj_p acmag = 0
-alter vinj_n acmag = 0
-alter iinj_p acmag = 0.5
-alter iinj_n acmag = 0.5
-alter iinj_n acphase = 180
-ac dec 40 10 1g
-let current_tap = i(vinj_p) - i(vinj_n)
-let ti = current_tap/(1 - current_tap)
-let loop = (kept_tv*ti - 1)/(kept_tv + ti + 2)
-let loop_db = db(loop)
-let loop_deg = 180/pi*cph(loop)
-meas ac crossover when loop_db=0 fall=1
-meas ac phase find loop_deg at=crossover
-let pm = 180 + phase
-let fc_khz = crossover/1e3
-echo "pm_l_deg = $&pm"
-echo "# range L crossover $&fc_khz kHz"
+  destroy ac1
+  alter vinj_p acmag = 0
+  alter vinj_n acmag = 0
+  alter iinj_p acmag = 0.5
+  alter iinj_n acmag = 0.5
+  alter iinj_n acphase = 180
+  ac dec 40 10 1g
+  let current_tap = i(vinj_p) - i(vinj_n)
+  let ti = current_tap/(1 - current_tap)
+  let loop = (kept_tv*ti - 1)/(kept_tv + ti + 2)
+  let loop_db = db(loop)
+  let loop_deg = 180/pi*cph(loop)
+  meas ac crossover when loop_db=0 fall=1
+  meas ac phase find loop_deg at=crossover
+  let pm = 180 + phase
+  let fc_khz = crossover/1e3
+  echo "pm_{$range}_deg = $&pm"
+  echo "# range $range crossover $&fc_khz kHz"
+end
 
 * common-mode loop in range L, differential loop closed
 destroy all

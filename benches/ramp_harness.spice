@@ -1,0 +1,43 @@
+* ---------------------------------------------------------------------------
+* ramp_harness.spice    Whole circuit from a 10 us supply ramp
+* ---------------------------------------------------------------------------
+* The deck that includes this defines range_source and the bridge, and the
+* parameter half, the chopper half-period. EN is tied to the logic supply and
+* CONV stays low, so the range register follows the RANGE pin.
+
+* ---------------------------------------------------------------------------
+* Ramped supplies and bias
+* ---------------------------------------------------------------------------
+Vdd     vdd         0    pwl(0 0 10u {vdd})
+Vlogic  vdd_logic   0    pwl(0 0 10u {vdd_logic})
+* bias source of a PMOS mirror, which leaves the pin near VDD while EN is low
+Bbias   vdd         ibias i = 2u*bias_scale*0.5*(1 + tanh((v(vdd, ibias) - 0.1)/0.03))
+Cbias   ibias       0     1p
+* Output resistance of that mirror. Without it the pin floats while EN is
+* low, and a run at tt stopped with "timestep too small" at the pin during
+* the supply ramp.
+Rbias   vdd         ibias 1G
+
+* ---------------------------------------------------------------------------
+* Clock and pins
+* ---------------------------------------------------------------------------
+Vcontrol control 0 0.5
+Aclock   control clk master_clock
+.model master_clock d_osc(cntl_array=[0 1] freq_array=[1.6e6 1.6e6] duty_cycle=0.5 init_phase=0)
+
+Rrange  range_source range 1k
+Rconv   conv         0     1k
+Ren     vdd_logic    en    1k
+
+* ---------------------------------------------------------------------------
+* Amplifier and ADC load
+* ---------------------------------------------------------------------------
+XDUT vdd 0 vdd_logic inp inn outp outn ibias clk conv range en bolmira
+
+Bref    ref     0 v = v(vdd)/2
+Vtrack  track   0 pulse(0 1 {half/2} 2n 2n {half/2-0.1u} {half})
+Vreset  reset   0 pulse(0 1 0.1u 2n 2n {half/2-0.2u} {half})
+XADCP outp vdd 0 ref track reset fixture_adc
+XADCN outn vdd 0 ref track reset fixture_adc
+
+.options method=gear reltol=5e-4
