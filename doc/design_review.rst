@@ -89,7 +89,7 @@ The first review gave twelve findings, R1 to R12.
      - CLK is a digital clock into d_cosim. The whole-circuit edges still
        cost about 540 timepoints a half-period, so sign-off uses
        conversions of 256 CLK periods and ``make bridge-long`` runs 4096.
-     - bridge: 13,065 to 14,001 timepoints and 165 s to 174 s of analysis
+     - bridge: 13,065 to 14,001 timepoints and 149 s to 170 s of analysis
        time a run, six runs in sign-off
    * - R10
      - A CONV of 2 CLK periods ends before the sequencer acts.

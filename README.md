@@ -70,9 +70,10 @@ two bridge.dat files (`PYTHONPATH=. python3 doc/plots/bridge_step.py H L`).
 The spikes are the chopper edges and the ADC sampling kicks.
 
 Every unmet or unbuilt row is in signoff/pending with its reason. The whole
-CI run took 20 minutes on 8 cores. A transfer run takes 215 s to 279 s of
-analysis time and about 23,000 timepoints, a bridge run 165 s to 174 s and
-13,000 to 14,000. The noise figure is an estimate from .noise of the
+CI run took 22 minutes on 8 cores. A transfer run took 255 s to 299 s of
+analysis time and 22,461 to 23,598 timepoints, a bridge run 149 s to 170 s
+and 13,065 to 14,001. These times vary from run to run with the load on
+the machine. The noise figure is an estimate from .noise of the
 amplifier with its choppers held, as ngspice has no periodic noise analysis.
 
 ## 3. Tools
