@@ -16,3 +16,4 @@
 .nodeset v(xdut.xamplifier.nbias)=0 v(xdut.xamplifier.vbp_tail)={vdd} v(xdut.xamplifier.vbp_src)={vdd} v(xdut.xamplifier.vbp_casc)={vdd}
 .nodeset v(xdut.xamplifier.vbn_casc)=0 v(xdut.xamplifier.cmc)={vdd}
 .nodeset v(xdut.xamplifier.xp_p)={vdd} v(xdut.xamplifier.xp_n)={vdd} v(xdut.xamplifier.xn_p)=0 v(xdut.xamplifier.xn_n)=0
+.nodeset v(xdut.xamplifier.xout.vbp_ab)={vdd} v(xdut.xamplifier.xout.vbn_ab)=0

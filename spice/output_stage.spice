@@ -50,6 +50,12 @@ XMKP2  xp_n  on   vdd  vdd  sg13_hv_pmos w=1u l=0.45u
 XMKN1  xn_p  onb  vss  vss  sg13_hv_nmos w=1u l=0.45u
 XMKN2  xn_n  onb  vss  vss  sg13_hv_nmos w=1u l=0.45u
 
+* The class-AB references are diode-fed, so without these clamps they float
+* where leakage leaves them and the floating pairs conduct between the clamped
+* output gates. Minimum devices, because each only has to win over leakage.
+XMKRP  vbp_ab  on   vdd  vdd  sg13_hv_pmos w=1u l=0.45u
+XMKRN  vbn_ab  onb  vss  vss  sg13_hv_nmos w=1u l=0.45u
+
 * estimated wire loads
 Cwire_op  outp  vss 100f
 Cwire_on  outn  vss 100f
