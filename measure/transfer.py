@@ -19,8 +19,9 @@ COLUMNS      = ["time", "v(outp)", "v(outn)", "v(inp)", "v(inn)"]
 
 @dataclass(frozen=True)
 class Point:
-    vin:  float
-    vout: float
+    vin:    float
+    vout:   float
+    ripple: float = 0.0
 
 
 @dataclass(frozen=True)
@@ -28,10 +29,12 @@ class Line:
     """Two-point transfer, vout = gain * (vin + offset).
 
     The offset is the input-referred intercept, positive when the output
-    reads high at zero input.
+    reads high at zero input. The ripple is the mean chopper ripple at the
+    output of both points.
     """
     gain:   float
     offset: float
+    ripple: float = 0.0
 
 
 @dataclass(frozen=True)
@@ -51,7 +54,11 @@ class Timing:
 # Readings
 # ---------------------------------------------------------------------------
 def segment(record: dict[str, np.ndarray], index: int, timing: Timing) -> Point:
-    """Chopper means of the differential input and output in one segment."""
+    """Chopper means of the differential input and output in one segment.
+
+    The ripple is half the difference of the output samples in the two
+    chopper phases, as a magnitude.
+    """
     restart = timing.start + index * timing.segment_length + timing.settle
     count = 2 * timing.periods
 
@@ -59,7 +66,11 @@ def segment(record: dict[str, np.ndarray], index: int, timing: Timing) -> Point:
         difference = record[positive] - record[negative]
         return chopper.mean(record["time"], difference, restart, timing.half_period, count, timing.lead)
 
-    return Point(vin=reading("v(inp)", "v(inn)"), vout=reading("v(outp)", "v(outn)"))
+    instants = chopper.instants(restart, timing.half_period, count, timing.lead)
+    samples = waveform.sample(record["time"], record["v(outp)"] - record["v(outn)"], instants)
+    ripple = abs(float(np.mean(samples[0::2] - samples[1::2]))) / 2
+
+    return Point(vin=reading("v(inp)", "v(inn)"), vout=reading("v(outp)", "v(outn)"), ripple=ripple)
 
 
 def line(plus: Point, minus: Point) -> Line:
@@ -72,30 +83,35 @@ def line(plus: Point, minus: Point) -> Line:
         raise ReadingError("the output does not move with the input")
 
     intercept = plus.vout - gain * plus.vin
-    return Line(gain=gain, offset=intercept / gain)
+    return Line(gain=gain, offset=intercept / gain, ripple=(plus.ripple + minus.ripple) / 2)
 
 
-def segment_index(r: int, state: int, sign: int, order: str) -> int:
+def segment_index(r: int, state: int, sign: int, order: str, first_state: int = 0) -> int:
     """Position of a segment in the record.
 
     Order "state" records each DEM state at +FS and then -FS. Order "sign"
     records +FS in both states and then -FS in both, as a sequencer that
-    toggles DEM at every conversion does.
+    toggles DEM at every conversion does. first_state is the DEM state of
+    the first segment of each range.
     """
+    if first_state not in STATES:
+        raise ReadingError(f"unknown DEM state {first_state!r}")
+    position = state ^ first_state
     if order == "state":
-        return 4 * r + 2 * state + sign
+        return 4 * r + 2 * position + sign
     if order == "sign":
-        return 4 * r + 2 * sign + state
+        return 4 * r + 2 * sign + position
     raise ReadingError(f"unknown segment order {order!r}")
 
 
-def lines(record: dict[str, np.ndarray], timing: Timing, order: str = "state") -> dict[tuple[str, int], Line]:
+def lines(record: dict[str, np.ndarray], timing: Timing, order: str = "state",
+          first_state: int = 0) -> dict[tuple[str, int], Line]:
     """Transfer of each range and DEM state."""
     found = {}
     for r, name in enumerate(RANGES):
         for state in STATES:
-            plus = segment(record, segment_index(r, state, 0, order), timing)
-            minus = segment(record, segment_index(r, state, 1, order), timing)
+            plus = segment(record, segment_index(r, state, 0, order, first_state), timing)
+            minus = segment(record, segment_index(r, state, 1, order, first_state), timing)
             found[name, state] = line(plus, minus)
     return found
 
@@ -106,6 +122,20 @@ def lines(record: dict[str, np.ndarray], timing: Timing, order: str = "state") -
 def gain_error_pct(found: dict[tuple[str, int], Line], name: str) -> float:
     gain = np.mean([found[name, state].gain for state in STATES])
     return float(100 * (gain / NOMINAL_GAIN[name] - 1))
+
+
+def state_error_pct(found: dict[tuple[str, int], Line], name: str, state: int) -> float:
+    return float(100 * (found[name, state].gain / NOMINAL_GAIN[name] - 1))
+
+
+def dem_half_difference_pct(found: dict[tuple[str, int], Line], name: str) -> float:
+    """Half the gain difference of the DEM states, state 0 minus state 1.
+
+    This is close to the Gm mismatch of the pairs, which DEM removes from
+    the mean, so it tells that part apart from the error both states share.
+    """
+    difference = found[name, 0].gain - found[name, 1].gain
+    return float(100 * difference / (2 * NOMINAL_GAIN[name]))
 
 
 def offset_uv(found: dict[tuple[str, int], Line]) -> float:
@@ -120,10 +150,25 @@ def figures(found: dict[tuple[str, int], Line]) -> dict[str, float]:
     }
 
 
-def measure(path: str | Path, timing: Timing,
-            order: str = "state") -> tuple[dict[str, float], dict[tuple[str, int], Line]]:
-    found = lines(waveform.read(path, COLUMNS), timing, order)
+def measure(path: str | Path, timing: Timing, order: str = "state",
+            first_state: int = 0) -> tuple[dict[str, float], dict[tuple[str, int], Line]]:
+    found = lines(waveform.read(path, COLUMNS), timing, order, first_state)
     return figures(found), found
+
+
+def report(found: dict[tuple[str, int], Line]) -> list[str]:
+    """Comment lines with the gain of each DEM state, which no row judges."""
+    text = ["# range  state  gain          error_pct    offset_uv"]
+    for (name, state), transfer in found.items():
+        text.append(f"# {name:<5}  {state:<5}  {transfer.gain:<12.7g}  "
+                    f"{state_error_pct(found, name, state):<+11.5f}  {1e6 * transfer.offset:.6g}")
+
+    text.append("# range  mean_error_pct  half_difference_pct  ripple_mv")
+    for name in RANGES:
+        ripple = np.mean([found[name, state].ripple for state in STATES])
+        text.append(f"# {name:<5}  {gain_error_pct(found, name):<+14.5f}  "
+                    f"{dem_half_difference_pct(found, name):<+19.5f}  {1e3 * ripple:.4g}")
+    return text
 
 
 # ---------------------------------------------------------------------------
@@ -138,18 +183,19 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--lead", type=float, required=True, help="s before each half-period end")
     parser.add_argument("--start", type=float, default=0.0, help="s, first segment after power-up")
     parser.add_argument("--order", choices=("state", "sign"), default="state", help="segment order")
+    parser.add_argument("--first-state", type=int, choices=STATES, default=0,
+                        help="DEM state of the first segment of each range")
     args = parser.parse_args(argv)
 
     timing = Timing(args.settle, args.periods, args.half_period, args.lead, args.start)
     try:
-        values, found = measure(args.record, timing, args.order)
+        values, found = measure(args.record, timing, args.order, args.first_state)
     except (WaveformError, ReadingError) as error:
         print(f"measure.transfer: {error}", file=sys.stderr)
         return 1
 
-    print("# range  state  gain          offset_uv")
-    for (name, state), transfer in found.items():
-        print(f"# {name:<5}  {state:<5}  {transfer.gain:<12.7g}  {1e6 * transfer.offset:.6g}")
+    for text in report(found):
+        print(text)
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0

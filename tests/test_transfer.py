@@ -24,8 +24,11 @@ GAIN_ERROR_H = 100 * (100.10 / 100 - 1)
 GAIN_ERROR_L = 100 * (19.97 / 20 - 1)
 OFFSET_UV    = 10.0
 
+STATE_ERRORS     = {("h", 0): 0.30, ("h", 1): -0.10, ("l", 0): -0.10, ("l", 1): -0.20}
+HALF_DIFFERENCES = {"h": 0.20, "l": 0.05}
 
-def chopped_record(gains: dict, offsets: dict, order: str = "state") -> dict[str, np.ndarray]:
+
+def chopped_record(gains: dict, offsets: dict, order: str = "state", first_state: int = 0) -> dict[str, np.ndarray]:
     """Eight segments with vout = G*(vin + offset) and a chopper ripple on both sides."""
     length = TIMING.segment_length
     time = np.arange(0, 8 * length + STEP / 2, STEP)
@@ -36,7 +39,7 @@ def chopped_record(gains: dict, offsets: dict, order: str = "state") -> dict[str
     vin = np.zeros_like(time)
     vout = np.zeros_like(time)
     for (r, name), state, sign in itertools.product(enumerate(transfer.RANGES), transfer.STATES, (0, 1)):
-        inside = index == transfer.segment_index(r, state, sign, order)
+        inside = index == transfer.segment_index(r, state, sign, order, first_state)
         vin[inside] = FULL_SCALE[name][sign]
         vout[inside] = gains[name, state] * (vin[inside] + offsets[name, state])
 
@@ -93,6 +96,41 @@ def test_sign_order_gives_same_figures(write_record):
     assert values["offset_uv"] == pytest.approx(OFFSET_UV, abs=0.05)
 
 
+def test_first_state_labels_each_dem_state(write_record):
+    path = write_record(chopped_record(GAINS, OFFSETS, order="sign", first_state=1))
+    values, found = transfer.measure(path, TIMING, order="sign", first_state=1)
+
+    assert found["h", 0].gain == pytest.approx(100.30, abs=1e-4)
+    assert found["h", 1].gain == pytest.approx(99.90, abs=1e-4)
+    assert found["l", 0].gain == pytest.approx(19.98, abs=1e-5)
+    assert values["gain_error_h_pct"] == pytest.approx(GAIN_ERROR_H, abs=1e-4)
+
+
+def test_first_state_left_out_swaps_the_states(write_record):
+    path = write_record(chopped_record(GAINS, OFFSETS, order="sign", first_state=1))
+    _, found = transfer.measure(path, TIMING, order="sign")
+
+    assert found["h", 0].gain == pytest.approx(99.90, abs=1e-4)
+    assert transfer.dem_half_difference_pct(found, "h") == pytest.approx(-0.20, abs=1e-4)
+
+
+def test_unknown_first_state_fails():
+    with pytest.raises(ReadingError, match="DEM state"):
+        transfer.segment_index(0, 0, 0, "sign", first_state=2)
+
+
+def test_state_errors_and_half_differences(record):
+    _, found = transfer.measure(record, TIMING)
+
+    assert found["h", 1].ripple == pytest.approx(RIPPLE, rel=1e-9)
+    assert found["l", 0].ripple == pytest.approx(RIPPLE, rel=1e-9)
+
+    for (name, state), expected in STATE_ERRORS.items():
+        assert transfer.state_error_pct(found, name, state) == pytest.approx(expected, abs=1e-6)
+    for name, expected in HALF_DIFFERENCES.items():
+        assert transfer.dem_half_difference_pct(found, name) == pytest.approx(expected, abs=1e-6)
+
+
 def test_sign_order_read_as_state_order_fails(write_record):
     path = write_record(chopped_record(GAINS, OFFSETS, order="sign"))
     with pytest.raises(ReadingError, match="equal"):
@@ -138,7 +176,48 @@ def test_command_prints_three_figures(root, record):
     assert done.returncode == 0
     assert names == ["gain_error_h_pct", "gain_error_l_pct", "offset_uv"]
     assert values == pytest.approx([GAIN_ERROR_H, GAIN_ERROR_L, OFFSET_UV], abs=1e-4)
-    assert len(done.stdout.splitlines()) == 8
+    assert len(done.stdout.splitlines()) == 11
+
+
+def comment_table(text: str, header: str) -> dict[str, list[str]]:
+    """Rows of one commented table, keyed by range and state or by range."""
+    lines = text.splitlines()
+    start = next(i for i, line in enumerate(lines) if line.split() == ["#", *header.split()])
+    table = {}
+    for line in lines[start + 1:]:
+        words = line.split()
+        if len(words) < 2 or words[0] != "#" or words[1] not in transfer.RANGES:
+            break
+        table[" ".join(words[1:3]) if "state" in header else words[1]] = words[2:]
+    return table
+
+
+def test_command_prints_each_dem_state(root, record):
+    done = run(root, record)
+    states = comment_table(done.stdout, "range state gain error_pct offset_uv")
+    means = comment_table(done.stdout, "range mean_error_pct half_difference_pct ripple_mv")
+
+    assert done.returncode == 0
+    for (name, state), expected in STATE_ERRORS.items():
+        gain, error, offset = (float(word) for word in states[f"{name} {state}"][1:])
+        assert gain == pytest.approx(GAINS[name, state], rel=1e-6)
+        assert error == pytest.approx(expected, abs=1e-5)
+        assert offset == pytest.approx(1e6 * OFFSETS[name, state], abs=1e-3)
+    assert float(means["h"][0]) == pytest.approx(GAIN_ERROR_H, abs=1e-5)
+    assert float(means["l"][0]) == pytest.approx(GAIN_ERROR_L, abs=1e-5)
+    for name, expected in HALF_DIFFERENCES.items():
+        assert float(means[name][1]) == pytest.approx(expected, abs=1e-5)
+        assert float(means[name][2]) == pytest.approx(1e3 * RIPPLE, rel=1e-3)
+
+
+def test_command_first_state_moves_the_labels(root, write_record):
+    path = write_record(chopped_record(GAINS, OFFSETS, order="sign", first_state=1))
+    done = run(root, path, "--order", "sign", "--first-state", "1")
+    states = comment_table(done.stdout, "range state gain error_pct offset_uv")
+
+    assert done.returncode == 0
+    assert float(states["h 0"][1]) == pytest.approx(100.30, rel=1e-6)
+    assert float(states["h 1"][1]) == pytest.approx(99.90, rel=1e-6)
 
 
 @pytest.mark.parametrize("damage", ["cut", "garble"])
