@@ -2,75 +2,11 @@
 * ---------------------------------------------------------------------------
 * transfer.sp    Gain error and offset, chopped, with the ADC load
 * ---------------------------------------------------------------------------
-* The whole circuit runs with its sequencer, and CONV comes every 192 CLK
-* periods, so the DEM state toggles at every conversion. A conversion is
-* one settling chopper period and two read ones. Range H comes first, then
-* range L after RANGE is latched at the fifth conversion, each as +FS in both
-* DEM states and then -FS in both. A noiseless transient repeats each period
-* exactly once settled, so two periods read what 64 would, and the bridge
-* bench runs longer conversions.
+* A noiseless transient repeats each chopper period exactly once settled, so
+* one read period gives what 64 would, and the bridge bench runs longer
+* conversions.
 
-.include spice/cfia.spice
-.include spice/bolmira.spice
-.include benches/fixture.spice
-.include benches/nodeset_off_bolmira.spice
-
-.param clock_period = 625n
-.param conv_edge    = {320.5*clock_period + 5n}
-.param restart      = {323.5*clock_period}
-.param conv_period  = {192*clock_period}
-.param half         = 20u
-.param adc_phase    = {restart - 10*half}
-.param fs_h         = 15m
-.param fs_l         = 75m
-.csparam stop_time  = {restart + 8*conv_period + 2u}
-
-* ---------------------------------------------------------------------------
-* Supplies and bias
-* ---------------------------------------------------------------------------
-Vdd     vdd_source  0    {vdd}
-Rdd     vdd_source  vdd  1
-Cdecap  vdd         0    1n
-Vlogic  vdd_logic   0    {vdd_logic}
-* bias source of a PMOS mirror, which leaves the pin near VDD while EN is low
-Bbias   vdd         ibias i = 2u*bias_scale*0.5*(1 + tanh((v(vdd, ibias) - 0.1)/0.03))
-Cbias   ibias       0     1p
-
-* ---------------------------------------------------------------------------
-* Bridge and its signal, changed at each chopper restart
-* ---------------------------------------------------------------------------
-Vsig  vsig 0 pwl(0 {fs_h}
-+  {restart+2*conv_period+0.1u} {fs_h}  {restart+2*conv_period+1.1u} {-fs_h}
-+  {restart+4*conv_period+0.1u} {-fs_h} {restart+4*conv_period+1.1u} {fs_l}
-+  {restart+6*conv_period+0.1u} {fs_l}  {restart+6*conv_period+1.1u} {-fs_l})
-XBRIDGE vdd 0 inp inn vsig fixture_bridge
-
-* ---------------------------------------------------------------------------
-* Clock, conversion reset, range and enable
-* ---------------------------------------------------------------------------
-Vcontrol control 0 0.5
-Aclock   control clk master_clock
-.model master_clock d_osc(cntl_array=[0 1] freq_array=[1.6e6 1.6e6] duty_cycle=0.5 init_phase=0)
-
-Vconv   conv_source   0 pulse(0 {vdd_logic} {conv_edge} 0.2n 0.2n {20*clock_period} {conv_period})
-Vrange  range_source  0 pwl(0 0 {restart+3*conv_period+10u} 0 {restart+3*conv_period+10.2u} {vdd_logic})
-Ven     en_source     0 pwl(0 0 5u 0 5.2u {vdd_logic})
-Rconv   conv_source   conv   1k
-Rrange  range_source  range  1k
-Ren     en_source     en     1k
-
-* ---------------------------------------------------------------------------
-* Amplifier and ADC load
-* ---------------------------------------------------------------------------
-XDUT vdd 0 vdd_logic inp inn outp outn ibias clk conv range en bolmira
-
-Bref    ref     0 v = v(vdd)/2
-Vtrack  track   0 pulse(0 1 {adc_phase+half/2} 2n 2n {half/2-0.1u} {half})
-Vreset  reset   0 pulse(0 1 {adc_phase+0.1u} 2n 2n {half/2-0.2u} {half})
-XADCP outp vdd 0 ref track reset fixture_adc
-XADCN outn vdd 0 ref track reset fixture_adc
-
-.options method=gear reltol=1e-3 trtol=30 abstol=1e-10 vntol=1e-5 rshunt=1e12
+.include benches/transfer_harness.spice
 
 .control
 set wr_singlescale
