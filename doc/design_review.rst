@@ -156,10 +156,18 @@ The second review gave five further cases. Each is kept with its outcome.
      - serious
      - Sinks of 1280 um² at gm/ID 5 and sources of 128 um², so the sinks add
        about 90 mV (3σ) to the pairs' 150 mV. The transfer bench reads full
-       scale over mismatch at 3.0 V.
-     - Partly handled. The transfer bench at full scale and 3.0 V over 10
-       samples reads -0.059 % to +0.042 % in range H. The run with the 3σ
-       total offset applied is on the pending list.
+       scale over mismatch at 3.0 V. From the kit's mismatch figures and the
+       gm/ID tables at ss and -20 °C, the 1σ offsets at the input are
+       0.36 mV for each pair, 0.29 mV for the sinks and 0.17 mV for the
+       sources, referred through a pair device of 150 uS. Their 3σ total is
+       1.82 mV, a ripple of 182 mV in range H. The full_scale_offset bench
+       applies it as a DC current of 136 nA between the folding nodes.
+     - Fixed. The transfer bench at full scale and 3.0 V over 10 samples
+       reads -0.059 % to +0.042 % in range H. A ``signoff sim`` run of
+       full_scale_offset at the slow corner read a ripple of 186 mV (H) and
+       50 mV (L), and gain errors of +0.011 % (H) and +0.035 % (L), against
+       -0.007 % and -0.002 % without the offset (rows full_scale_offset_h
+       and full_scale_offset_l of the project's configuration).
    * - 4
      - The whole-circuit rows pass with DEM or chopping dead.
      - serious
