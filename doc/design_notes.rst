@@ -170,3 +170,38 @@ keeps the sinks at 0.43 V (tt) and 0.49 V (fast), and the NMOS cascodes at
 0.31 V and 0.17 V. The gain to the X nodes at fast, 4050, is close to the
 5110 of an 8 um diode and well above the 2650 of a 10 um diode, where the
 cascodes start to leave saturation.
+
+13. Supply current with EN low
+-------------------------------
+
+After a period of operation, EN low left the amplifier drawing 10.47 uA at
+tt, 40.58 uA at slow and 0.14 uA at fast, as the mean VDD current from 50 us
+to 150 us after EN fell in the power_down bench. The class-AB references
+vbp_ab and vbn_ab of output_stage are fed by diodes from current sources that
+EN turns off, and they had no clamp. They floated where leakage and the
+charge left from operation put them, and the floating pairs then conducted
+between the clamped gates of the output devices. A minimum PMOS now holds
+vbp_ab at VDD and a minimum NMOS holds vbn_ab at VSS while EN is low, and the
+same bench reads 1.9 nA (tt), 1.8 nA (slow) and 4.2 nA (fast). The supply
+bench reads 168.23 uA at tt and the stability bench 85.27° (H), 65.68° (L)
+and 59.13° (common mode) at tt, with and without the clamps.
+
+Every other bias line was already clamped (nbias, vbp_tail, vbp_src,
+vbp_casc, vbn_casc and cmc). The gates left undriven by the amplifier while
+EN is low are those on the outputs and the divider taps: pair B through the
+feedback chopper and the sense device of cm_loop. Their sources hang on the
+tails that EN turns off, so they carry no current wherever the outputs go.
+
+14. Transfer bench over the CPU budget
+--------------------------------------
+
+The transfer bench ran 192 CLK periods a conversion, one settling and two
+read chopper periods, after a first restart at 202 us, and took 23,167
+timepoints and 194 s of analysis time at tt. With 30 such runs, CI would
+exceed its 200 CPU-minutes once the model decks and the extracted core are
+added. A noiseless transient repeats each chopper period exactly once
+settled, so a conversion now holds one settling and one read chopper period
+(128 CLK periods), and the first restart comes 7 us after EN rises. The same
+run takes 13,400 timepoints and 129 s. The gain errors at tt without samples
+moved from -0.007873 % to -0.007856 % (range H) and stayed at -0.001738 %
+(range L). The offset stayed below 0.001 uV in both.
