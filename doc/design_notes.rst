@@ -204,4 +204,7 @@ settled, so a conversion now holds one settling and one read chopper period
 (128 CLK periods), and the first restart comes 7 us after EN rises. The same
 run takes 13,400 timepoints and 129 s. The gain errors at tt without samples
 moved from -0.007873 % to -0.007856 % (range H) and stayed at -0.001738 %
-(range L). The offset stayed below 0.001 uV in both.
+(range L). The offset stayed below 0.001 uV in both. In a run of two
+mismatch samples at tt, on the netlist without the clamps of note 13 so that
+both runs draw the same values, every gain error moved by at most 0.00004 %
+and every offset by at most 0.002 uV.
