@@ -10,9 +10,9 @@
 .include benches/fixture.spice
 .include benches/nodeset_off_bolmira.spice
 
-.param half          = 20u
-.param enable_rise   = 5u
-.param enable_fall   = 100u
+.param   half         = 20u
+.param   enable_rise  = 5u
+.param   enable_fall  = 100u
 .csparam running_from = {enable_fall - 20u}
 .csparam running_to   = {enable_fall}
 .csparam window_from  = {enable_fall + 50u}
