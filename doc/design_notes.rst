@@ -170,3 +170,11 @@ keeps the sinks at 0.43 V (tt) and 0.49 V (fast), and the NMOS cascodes at
 0.31 V and 0.17 V. The gain to the X nodes at fast, 4050, is close to the
 5110 of an 8 um diode and well above the 2650 of a 10 um diode, where the
 cascodes start to leave saturation.
+
+13. N-well edge of the gm_core tap rings
+----------------------------------------
+
+The first drawing of gm_core failed the kit's DRC deck with 24 errors of
+NW.e1. Each N-well reached 0.5 um beyond its tap ring, and in thick gate
+oxide the kit asks for 0.62 um round an N+ well tie. Every well of the
+script now reaches 0.7 um beyond its ring, and DRC finds no error.

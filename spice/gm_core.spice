@@ -53,16 +53,6 @@ XMTB   tcb    vbp_tail vdd   vdd   sg13_hv_pmos w=40u  l=4u
 XMTCB  tailb  vbp_casc tcb   vdd   sg13_hv_pmos w=40u  l=1u
 XMB1   fold_n gb_p     tailb tailb sg13_hv_pmos w=160u l=2u ng=8
 XMB2   fold_p gb_n     tailb tailb sg13_hv_pmos w=160u l=2u ng=8
-
-* estimated wire loads
-Cwire_gap  ga_p  vss 20f
-Cwire_gan  ga_n  vss 20f
-Cwire_gbp  gb_p  vss 20f
-Cwire_gbn  gb_n  vss 20f
-Cwire_cip  cin_p vss 20f
-Cwire_cin  cin_n vss 20f
-Cwire_cfp  cfb_p vss 20f
-Cwire_cfn  cfb_n vss 20f
 .ends gm_core
 
 * ---------------------------------------------------------------------------
