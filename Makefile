@@ -1,9 +1,10 @@
 # ---------------------------------------------------------------------------
 # Makefile    Bolmira build, tests and sign-off
 # ---------------------------------------------------------------------------
-PYTHON ?= python3
-BUILD  := build
-CONFIG := signoff/bolmira.toml
+PYTHON  ?= python3
+BUILD   := build
+CONFIG  := signoff/bolmira.toml
+CONFIGS := $(CONFIG) signoff/gm_core.toml
 
 .PHONY: all setup test signoff bridge bridge-long pending clean
 
@@ -43,7 +44,7 @@ test: setup all
 
 # signoff's exit status decides, after the pending list is printed.
 signoff: all
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
 	echo; echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
 
 pending:
