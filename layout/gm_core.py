@@ -438,7 +438,7 @@ def build():
     ]
 
     gate_channel = -quad_half_height - 1.0
-    upper = ["ga_p", "ga_n", "gb_p", "gb_n", "cin_p", "cin_n", "cfb_p", "cfb_n"]
+    upper = ["ga_p", "ga_n", "gb_n", "gb_p", "cin_p", "cfb_p", "cfb_n", "cin_n"]
     upper_y = {net: gate_channel - n * TRACK_STEP for n, net in enumerate(upper)}
     p_well_top = gate_channel - len(upper) * TRACK_STEP - 0.5
     p_ring_top = p_well_top - WELL - RING

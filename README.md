@@ -76,6 +76,29 @@ and 13,065 to 14,001. These times vary from run to run with the load on
 the machine. The noise figure is an estimate from .noise of the
 amplifier with its choppers held, as ngspice has no periodic noise analysis.
 
+The pairs, tails and switches of gm_core are drawn by layout/gm_core.py,
+and signoff/gm_core.toml signs off that layout alone with its own row. The
+row is Δ = Gm_A/Gm_B − 1 at balance on the extracted netlist, over 10
+mismatch samples at each corner. Its run ended SIGNOFF PASS, with zero DRC
+errors, an LVS match and the planted layout fault caught by LVS. The table
+gives its figures.
+
+| Corner | Mean of Δ | 3σ of Δ | Limit |
+|---|---|---|---|
+| tt | 0.017 % | 0.485 % | ±1.7 % |
+| slow | 0.017 % | 0.541 % | ±1.7 % |
+| fast | 0.016 % | 0.437 % | ±1.7 % |
+
+The layout covers 15,619 µm² and carries 618 fF of extracted wiring
+capacitance. The whole-circuit table above comes from the run before the
+layout was drawn, with estimated wire loads in gm_core. Since then every
+bench of signoff/bolmira.toml simulates the extracted gm_core, and the
+whole sign-off has not been run again. Single runs at tt without mismatch
+read a range H gain error of −0.0076 % (transfer, against −0.0079 % on the
+schematic with its wire loads) and a range L phase margin of 65.7°
+(stability, against 65.7°).
+doc/plots/gm_core_layout.png shows the layout.
+
 ## 3. Tools
 
 The project needs the sign-off command `signoff`, which is installed on the
@@ -102,7 +125,8 @@ CI runs `.ci/run`, which installs the Python packages and calls `make test`.
 `make bridge-long` runs the bridge bench with conversions of 4096 CLK periods
 at the typical corner, which takes hours and is not part of sign-off.
 `make nodesets` regenerates the operating-point guesses of the DC and ac
-benches after a change to a block.
+benches after a change to a block. `make layout` writes the GDS of gm_core
+into build/layout/, and `make layout-plot` redraws its picture.
 
 ## 5. Contents
 
@@ -111,6 +135,7 @@ The repository holds the following parts.
 | Folder | Contents |
 |---|---|
 | spice/ | Leaf blocks, the analog top and the simulation top |
+| layout/ | Layout script of gm_core |
 | rtl/ | Sequencer and its d_cosim wrapper |
 | benches/ | One ngspice deck for each bench of the specification |
 | measure/ | Python that turns saved waveforms into readings |
