@@ -208,3 +208,11 @@ moved from -0.007873 % to -0.007856 % (range H) and stayed at -0.001738 %
 mismatch samples at tt, on the netlist without the clamps of note 13 so that
 both runs draw the same values, every gain error moved by at most 0.00004 %
 and every offset by at most 0.002 uV.
+
+15. N-well edge of the gm_core tap rings
+----------------------------------------
+
+The first drawing of gm_core failed the kit's DRC deck with 24 errors of
+NW.e1. Each N-well reached 0.5 um beyond its tap ring, and in thick gate
+oxide the kit asks for 0.62 um round an N+ well tie. Every well of the
+script now reaches 0.7 um beyond its ring, and DRC finds no error.
