@@ -216,3 +216,27 @@ The first drawing of gm_core failed the kit's DRC deck with 24 errors of
 NW.e1. Each N-well reached 0.5 um beyond its tap ring, and in thick gate
 oxide the kit asks for 0.62 um round an N+ well tie. Every well of the
 script now reaches 0.7 um beyond its ring, and DRC finds no error.
+
+16. Transients stopped at sequencer edges
+-----------------------------------------
+
+With the extracted gm_core in every bench, the first whole ``signoff run``
+lost two of its 47 whole-circuit transients to "timestep too small": the
+transfer bench at slow, sample 9, at the first restart (12.19 us), and the
+recovery bench at tt at a chopper edge 5.9 us after the release. Each run
+stopped 1 ns after a CLK edge at which a sequencer output changed, and
+d_cosim reported that the analog time had fallen behind the co-simulation.
+The co-simulated sequencer cannot step back. When an analog step spans
+such a CLK edge, the sequencer has already moved on when the step is
+rejected for the output edge inside it, and the retried step did not
+converge. The same recovery deck with the schematic gm_core passed that
+edge, so the extracted core moved where the steps fell. A tighter reltol of
+2.5e-4 did not help, and a maximum step of 200 ns did, at 18 % more
+timepoints. The transfer, bridge, start-up, recovery, supply and
+power-down benches now include benches/sequencer_edges.spice, which puts a
+breakpoint half a nanosecond after every chopper edge, so no step spans a
+sequencer output change. The transfer run of sample 9 at slow then
+completes with 14,119 timepoints, and the recovery bench at tt reads
+4.71 us. The transfer bench at slow over 10 samples completes every run and
+reads 3σ figures of -0.087 % (range H), 0.054 % (range L) and 15.9 uV of
+offset (``signoff sim`` on the extracted core).
