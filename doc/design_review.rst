@@ -183,4 +183,122 @@ The second review gave five further cases. Each is kept with its outcome.
      - The restart is 3 CLK periods after the CONV rising edge, and the ADC
        samples at the end of each chopper half-period counted from there, so
        every conversion holds the same number of samples in both phases.
-     - Fixed. The bridge and transfer benches sample from the restart, and every conversion held four samples in each chopper phase.
+     - Fixed. The bridge and transfer benches sample from the restart.
+       Every bridge conversion holds four samples in each chopper phase and
+       every transfer conversion two.
+
+3. Findings of the review of the first whole circuit and of the plan's changes
+------------------------------------------------------------------------------
+
+The first whole circuit was reviewed against its netlists and its sign-off
+run (W1 to W8), and the changes to the plan that followed were reviewed once
+more (V1 to V5). The table gives each finding with the run that covers it.
+Figures come from the ``signoff run`` of record named in the README, on the
+extracted gm_core, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - W1
+     - Range H gain error at the fast corner is two thirds systematic, from
+       the finite loop gain that the folded-cascode headroom leaves, and a
+       crossing at ff, 3.0 V and 85 °C is worse.
+     - serious
+     - The crossings of the specification's ranges are run with the
+       shortest benches, and the transfer bench prints the gain of each DEM
+       state, so the systematic and random parts are seen apart.
+     - CROSSINGS_W1
+   * - W2
+     - EN low left the output stage drawing up to 40 uA after operation.
+     - serious
+     - vbp_ab and vbn_ab of output_stage are clamped to their off rails
+       while EN is low. Every other bias line already was.
+     - power_down, project row of at most 1 uA: POWER_DOWN_FIGURES
+   * - W3
+     - An ADC that times its samples from an asynchronous CONV reads DEM
+       pairs between +0.10 % and -0.23 %.
+     - serious
+     - The datasheet specifies CONV as launched from a CLK rising edge, the
+       restart on the third CLK rising edge after it and the sampling
+       instants counted from the restart.
+     - Comes with the logic bench and the datasheet, which are not built
+       yet (pending rows logic_bench and fault-logic).
+   * - W4
+     - The DEM sequence breaks across an EN cycle.
+     - minor
+     - The datasheet gives the DEM state of the first conversion after EN
+       and declares void the conversion that EN interrupts.
+     - Comes with the logic bench and the datasheet, not built yet.
+   * - W5
+     - The start-up reader accepts a record cut at a row boundary.
+     - minor
+     - Every reader is given the end time of its bench and fails on a short
+       record.
+     - Comes with the next change to the measurement code, not built yet.
+   * - W6
+     - range_l stays unknown in Icarus until the third CLK edge with EN
+       low.
+     - serious
+     - The datasheet states that EN must stay low for at least three CLK
+       rising edges with CLK running.
+     - Comes with the Icarus reset test, not built yet (pending row
+       logic_reset).
+   * - W7
+     - Pairs A and B cannot share one N-well, because each pair's bulk is
+       its own tail.
+     - serious
+     - gm_core is drawn as a cross-quad of four N-well islands, two a pair
+       on the diagonals, each with its own tap ring tied to its own tail.
+     - signoff/gm_core.toml: zero DRC errors, LVS match, and Δ at most
+       GM_MATCH_3SIGMA at 3σ over 10 samples against 1.7 %
+   * - W8
+     - The operating-point guesses were chosen by supply voltage, so a fast
+       process at 3.0 V started from the slow corner's guesses.
+     - minor
+     - CROSSINGS_W8_FIX
+     - CROSSINGS_W8_RUN
+   * - V1
+     - The gm_core row cannot see the placement, because the kit's mismatch
+       has no term for position.
+     - serious
+     - tests/test_layout.py reads the GDS and checks that the centroids of
+       A1, A2, B1 and B2, of the tails and of the tail cascodes coincide
+       within one grid step, with a dummy at each end of every row. The
+       planted layout fault ties the tap rings of the A islands to tailb.
+     - pytest: the drawn layout passes, and copies with a translated
+       island, a moved tail and a dropped dummy fail. signoff/gm_core.toml:
+       LVS catches the planted fault.
+   * - V2
+     - A gate-loading term in the model's sampled gain would put range L
+       0.042 % low.
+     - serious
+     - The model prints the term only to show it small.
+     - Comes with the model, not built yet (pending rows model_agreement
+       and fault-model).
+   * - V3
+     - The CI budget did not hold once the model and the extracted core
+       were added.
+     - serious
+     - A transfer conversion is one settling and one read chopper period
+       (128 CLK periods), and the first restart comes 7 us after EN. A run
+       at tt fell from 23,167 to 13,400 timepoints with the gain errors
+       unchanged within 0.00002 %. .ci/run prints its wall and user time.
+     - ``time bash .ci/run``: CI_TIME
+   * - V4
+     - range_l needs three CLK edges, not two, before it is known.
+     - serious
+     - W6 states three edges.
+     - Comes with the Icarus reset test, not built yet.
+   * - V5
+     - Crossing rows kept in CI with mismatch samples would break the
+       budget.
+     - serious
+     - A crossing row runs only the bench that failed, at that crossing
+       alone and without samples.
+     - CROSSINGS_V5
