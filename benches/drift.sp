@@ -47,6 +47,12 @@ Cload_n outn 0 4p
 * the const plot.
 let gains = vector(2)*0
 
+* The figure is printed only from operating points that the circuit is meant
+* to hold, with the outputs at mid-supply and the differential output at the
+* nominal gain of 100 times the input within 2 % of full scale.
+let common_error = 0
+let output_error = 0
+
 foreach chop 0 1
   foreach dem 0 1
     alterparam chop_state = $chop
@@ -59,12 +65,18 @@ foreach chop 0 1
       dc vsig 0 15m 15m
       setplot const
       let gains[slot] = gains[slot] + 0.25*(dc1.outp[1] - dc1.outn[1] - dc1.outp[0] + dc1.outn[0])/(dc1.inp[1] - dc1.inn[1] - dc1.inp[0] + dc1.inn[0])
+      let common_error = max(common_error, vecmax(abs(dc1.outp + dc1.outn - dc1.vdd))/2)
+      let output_error = max(output_error, vecmax(abs(dc1.outp - dc1.outn - 100*(dc1.inp - dc1.inn))))
       let slot = slot + 1
     end
   end
 end
 
 let drift = 1e6*abs(gains[1] - gains[0])/gains[0]/105
-echo "gain_drift_ppm_per_c = $&drift"
+if common_error < 0.05 & output_error < 0.03
+  echo "gain_drift_ppm_per_c = $&drift"
+else
+  echo "# wrong operating point, common mode off by $&common_error V, differential output off by $&output_error V"
+end
 .endc
 .end

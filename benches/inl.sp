@@ -48,6 +48,12 @@ let rising_in = vector(16)*0
 let falling    = vector(16)*0
 let falling_in = vector(16)*0
 
+* The figure is printed only from operating points that the circuit is meant
+* to hold, with the outputs at mid-supply and the differential output at the
+* nominal gain of 100 times the input within 2 % of full scale.
+let common_error = 0
+let output_error = 0
+
 foreach chop 0 1
   alterparam chop_state = $chop
   reset
@@ -57,19 +63,27 @@ foreach chop 0 1
   setplot const
   let rising    = rising + 0.5*(dc1.outp - dc1.outn)
   let rising_in = rising_in + 0.5*(dc1.inp - dc1.inn)
+  let common_error = max(common_error, vecmax(abs(dc1.outp + dc1.outn - dc1.vdd))/2)
+  let output_error = max(output_error, vecmax(abs(dc1.outp - dc1.outn - 100*(dc1.inp - dc1.inn))))
 
   destroy all
   dc vsig 0 -15m -1m
   setplot const
   let falling    = falling + 0.5*(dc1.outp - dc1.outn)
   let falling_in = falling_in + 0.5*(dc1.inp - dc1.inn)
+  let common_error = max(common_error, vecmax(abs(dc1.outp + dc1.outn - dc1.vdd))/2)
+  let output_error = max(output_error, vecmax(abs(dc1.outp - dc1.outn - 100*(dc1.inp - dc1.inn))))
 end
 
 let slope = (rising[15] - falling[15])/(rising_in[15] - falling_in[15])
 let error_rising = rising - (falling[15] + slope*(rising_in - falling_in[15]))
 let error_falling = falling - (falling[15] + slope*(falling_in - falling_in[15]))
 let inl = 1e6*max(vecmax(abs(error_rising)), vecmax(abs(error_falling)))/3
-echo "inl_h_ppm = $&inl"
+if common_error < 0.05 & output_error < 0.03
+  echo "inl_h_ppm = $&inl"
+else
+  echo "# wrong operating point, common mode off by $&common_error V, differential output off by $&output_error V"
+end
 echo "# endpoint slope $&slope"
 .endc
 .end

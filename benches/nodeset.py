@@ -8,6 +8,7 @@ import re
 import subprocess
 import sys
 import tempfile
+import time
 import tomllib
 from pathlib import Path
 
@@ -21,16 +22,19 @@ RULE = "* " + "-" * 75
 # ---------------------------------------------------------------------------
 # Settling runs
 # ---------------------------------------------------------------------------
-LIMITS = ROOT / "signoff" / "bolmira.limits.toml"
+CONFIGURATIONS = (ROOT / "signoff" / "bolmira.limits.toml", ROOT / "signoff" / "crossings.toml")
 STOP = 60e-6
 STEP = 20e-9
+JOBS = 3
 
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 RESISTOR_SECTIONS = {None: "res_typ", "wcs": "res_wcs", "bcs": "res_bcs"}
 CAPACITOR_SECTIONS = {None: "cap_typ", "wcs": "cap_wcs", "bcs": "cap_bcs"}
 
 # Divider cells form a linear network that Newton solves in one step, so
-# their 500 inner nodes are left out.
+# their 500 inner nodes are left out. The inner nets of gm_core stay in.
+# Without them the operating point of the stability bench at tt needed gmin
+# stepping and then a transient operating point.
 SKIPPED = re.compile(r"^xdut\.xdiv\.|#")
 
 # Each logic input is settled high alone, with the others low. A node that
@@ -50,21 +54,32 @@ BLOCKS = ("clock_driver", "bias", "gm_core", "folded_cascode", "output_stage",
 
 
 def corners():
-    with open(LIMITS, "rb") as handle:
-        table = tomllib.load(handle)
-    return table["corner"]
+    table = []
+    for path in CONFIGURATIONS:
+        with open(path, "rb") as handle:
+            table += tomllib.load(handle)["corner"]
+    return table
 
 
-def deck(corner, setting, raw):
-    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+def models():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+
+
+# A run starts from the operating point at zero analog supply. Where that
+# fails, as at fs, 3.0 V, -20 C, it is repeated from zero without one. The
+# first way is kept where it works, because the guesses of the clock_driver's
+# stacked gates that the second leaves did not converge at the slow corner.
+def deck(corner, setting, raw, from_zero=False):
+    models_folder = models()
     process = f"mos_{corner['process']}"
     params = dict(corner.get("params", {}))
     params.update({PARAMETERS[name]: level for name, level in SETTINGS[setting].items()})
+    params["from_zero"] = int(from_zero)
     lines = [f"* settling run at {corner['name']}, {setting} high",
-             f".lib {models / 'cornerMOSlv.lib'} {process}",
-             f".lib {models / 'cornerMOShv.lib'} {process}",
-             f".lib {models / 'cornerRES.lib'} {RESISTOR_SECTIONS[corner.get('res')]}",
-             f".lib {models / 'cornerCAP.lib'} {CAPACITOR_SECTIONS[corner.get('cap')]}",
+             f".lib {models_folder / 'cornerMOSlv.lib'} {process}",
+             f".lib {models_folder / 'cornerMOShv.lib'} {process}",
+             f".lib {models_folder / 'cornerRES.lib'} {RESISTOR_SECTIONS[corner.get('res')]}",
+             f".lib {models_folder / 'cornerCAP.lib'} {CAPACITOR_SECTIONS[corner.get('cap')]}",
              f".temp {corner['temp']}",
              f".param vdd = {corner['vdd']}"]
     lines += [f".param {name} = {value}" for name, value in params.items()]
@@ -73,7 +88,7 @@ def deck(corner, setting, raw):
         f".include {ROOT / 'benches' / 'fixture.spice'}",
         f".include {ROOT / 'benches' / 'settle_cfia.spice'}",
         ".control",
-        f"tran {STEP} {STOP}",
+        f"tran {STEP} {STOP}{' uic' if from_zero else ''}",
         "set filetype=binary",
         f"write {raw}",
         ".endc",
@@ -107,28 +122,83 @@ def read_last_point(raw):
     return {name[2:-1]: value for name, value in zip(names, last) if name.startswith("v(")}
 
 
-def settle(folder):
-    runs = {}
-    for corner in corners():
-        for setting in SETTINGS:
-            stem = f"{corner['name']}_{setting}"
+def settle(folder, table, jobs):
+    waiting = [(corner, setting, False) for corner in table for setting in SETTINGS]
+    running = {}
+    points = {}
+    failures = []
+    while waiting or running:
+        while waiting and len(running) < jobs:
+            corner, setting, from_zero = waiting.pop(0)
+            stem = f"{corner['name']}_{setting}{'_zero' if from_zero else ''}"
             raw = folder / f"{stem}.raw"
             source = folder / f"{stem}.sp"
-            source.write_text(deck(corner, setting, raw))
+            source.write_text(deck(corner, setting, raw, from_zero))
             log = open(folder / f"{stem}.log", "w")
             process = subprocess.Popen(["ngspice", "-b", str(source)], cwd=folder,
                                        stdout=log, stderr=subprocess.STDOUT)
-            runs[corner["name"], setting] = (raw, log, process)
+            running[corner["name"], setting] = (corner, from_zero, raw, log, process)
 
-    points = {}
-    for (name, setting), (raw, log, process) in runs.items():
-        status = process.wait()
-        log.close()
-        if status != 0 or not raw.exists():
-            sys.stderr.write(Path(log.name).read_text()[-2000:])
-            raise SystemExit(f"nodeset: the settling run at {name} with {setting} high failed")
-        points[name, setting] = read_last_point(raw)
+        for key, (corner, from_zero, raw, log, process) in list(running.items()):
+            status = process.poll()
+            if status is None:
+                continue
+            del running[key]
+            log.close()
+            if (status != 0 or not raw.exists()) and not from_zero:
+                print(f"nodeset: the settling run at {key[0]} with {key[1]} high failed, "
+                      "repeated from zero", file=sys.stderr)
+                waiting.append((corner, key[1], True))
+                continue
+            if status != 0 or not raw.exists():
+                sys.stderr.write(Path(log.name).read_text()[-2000:])
+                failures.append(f"{key[0]} with {key[1]} high")
+                continue
+            points[key] = read_last_point(raw)
+            raw.unlink()
+        time.sleep(1)
+
+    if failures:
+        raise SystemExit("nodeset: the settling runs at " + ", ".join(failures) + " failed")
     return points
+
+
+# ---------------------------------------------------------------------------
+# Corner identity
+# ---------------------------------------------------------------------------
+# A deck cannot see its corner's name or temperature, but it sees the kit's
+# process and passive parameters, and the corner's supply and bias scale.
+# Together they tell every corner apart, which main() checks.
+KEY_PARAMETERS = (
+    ("cornerMOShv.lib", "mos_{process}", "sg13g2_hv_nmos_dphibo", 1e-3),
+    ("cornerMOShv.lib", "mos_{process}", "sg13g2_hv_pmos_dphibo", 1e-3),
+    ("cornerRES.lib",   "{res}",         "rsh_rppd",              0.5),
+)
+CORNER_PARAMETERS = (("vdd", 0.01), ("bias_scale", 0.01))
+
+
+def kit_parameter(library, section, name):
+    text = (models() / library).read_text()
+    body = re.search(rf"^\.LIB\s+{section}\s*$(.*?)^\.ENDL", text, re.M | re.S | re.I)
+    if body is None:
+        raise SystemExit(f"nodeset: {library} has no section {section}")
+    value = re.search(rf"^\s*\.param\s+{name}\s*=\s*([-+.\deE]+)", body.group(1), re.M)
+    if value is None:
+        raise SystemExit(f"nodeset: section {section} of {library} sets no {name}")
+    return float(value.group(1))
+
+
+def identity(corner):
+    fields = {"process": corner["process"], "res": RESISTOR_SECTIONS[corner.get("res")]}
+    terms = [(name, kit_parameter(library, section.format(**fields), name), tolerance)
+             for library, section, name, tolerance in KEY_PARAMETERS]
+    params = {"vdd": corner["vdd"], **corner.get("params", {})}
+    terms += [(name, float(params[name]), tolerance) for name, tolerance in CORNER_PARAMETERS]
+    return terms
+
+
+def condition(terms):
+    return " && ".join(f"abs({name} - {value:g}) < {tolerance:g}" for name, value, tolerance in terms)
 
 
 # ---------------------------------------------------------------------------
@@ -145,7 +215,7 @@ def guess(corner_points, name):
 
 
 def render(title, blocks):
-    """One block of guesses for each corner, chosen by the supply of the run."""
+    """One block of guesses for each corner, chosen by the kit's and the corner's parameters."""
     names = sorted({name for _, guesses in blocks for name in guesses})
     width = max(len(name) for name in names) + 4
     lines = [
@@ -154,18 +224,20 @@ def render(title, blocks):
         RULE,
         "* Generated by benches/nodeset.py from a settled transient at each corner.",
         "* Edit the generator, not this file. A deck that includes it defines",
-        "* range_select, chop_state and dem_state, each 0 or 1. The corners differ",
-        "* in supply, which picks the block.",
+        "* range_select, chop_state and dem_state, each 0 or 1. The kit's process",
+        "* and resistor parameters, the supply and the bias scale pick the block.",
+        "* A run at any other corner stops at the unknown model of the last branch,",
+        "* because guesses of another corner can settle in a wrong state. ngspice",
+        "* checks subcircuit names and parameters in every branch, and device models",
+        "* only in the branch taken.",
     ]
     for index, (corner, guesses) in enumerate(blocks):
-        if index == len(blocks) - 1:
-            lines.append(".else")
-        else:
-            boundary = (corner["vdd"] + blocks[index + 1][0]["vdd"]) / 2
-            lines.append(f"{'.if' if index == 0 else '.elseif'} (vdd < {boundary:g})")
+        lines.append(f"{'.if' if index == 0 else '.elseif'} ({condition(identity(corner))})")
         lines.append(f"* {corner['name']}")
         for name, value in guesses.items():
             lines.append(f".nodeset {'v(' + name + ')':<{width}}= {value}")
+    lines.append(".else")
+    lines.append("Dno_guesses no_guesses 0 no_operating_point_guesses_match_this_corner")
     lines.append(".endif")
     return "\n".join(lines) + "\n"
 
@@ -195,17 +267,22 @@ def main():
     parser = argparse.ArgumentParser(description="Operating-point guesses from a settled transient")
     parser.add_argument("--cfia-output", type=Path, default=CFIA_OUTPUT)
     parser.add_argument("--stability-output", type=Path, default=STABILITY_OUTPUT)
+    parser.add_argument("--jobs", type=int, default=JOBS, help="settling runs at a time")
     arguments = parser.parse_args()
 
-    table = sorted(corners(), key=lambda corner: corner["vdd"])
-    supplies = [corner["vdd"] for corner in table]
-    if len(set(supplies)) != len(supplies):
-        raise SystemExit("nodeset: two corners share a supply, so the guesses cannot be chosen by it")
+    table = corners()
+    seen = {}
+    for corner in table:
+        key = condition(identity(corner))
+        if key in seen:
+            raise SystemExit(f"nodeset: corners {seen[key]} and {corner['name']} have the same process, "
+                             "passives, supply and bias scale, so a deck cannot tell them apart")
+        seen[key] = corner["name"]
 
     with tempfile.TemporaryDirectory(prefix="nodeset.") as name:
         folder = Path(name)
         (folder / ".spiceinit").write_text(spiceinit())
-        points = settle(folder)
+        points = settle(folder, table, arguments.jobs)
 
     cfia = [(corner, cfia_guesses({setting: points[corner["name"], setting] for setting in SETTINGS}))
             for corner in table]

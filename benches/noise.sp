@@ -38,11 +38,23 @@ XADCN outn vdd 0 ref track reset fixture_adc
 .options reltol=1e-4
 
 .control
+* The density is read only from the operating point that the circuit is
+* meant to hold, with the outputs at mid-supply and no differential output.
+op
+setplot const
+let common_error = abs(op1.outp + op1.outn - op1.vdd)/2
+let output_error = abs(op1.outp - op1.outn)
+destroy op1
+
 noise v(outp,outn) vsig lin 1 25k 25k
 setplot noise1
 let density = inoise_spectrum*1e9
 let output_density = onoise_spectrum*1e9
-echo "density_h_nv = $&density"
+if common_error < 0.05 & output_error < 0.05
+  echo "density_h_nv = $&density"
+else
+  echo "# wrong operating point, common mode off by $&common_error V, differential output $&output_error V"
+end
 echo "# output density $&output_density nV/rtHz"
 .endc
 .end

@@ -2,12 +2,23 @@
 * settle_cfia.spice    Analog top settling from a supply ramp
 * ---------------------------------------------------------------------------
 * benches/nodeset.py includes this after the corner's models and parameters,
-* the blocks, cfia and the bench fixtures, with range_select, chop_state and
-* dem_state each 0 or 1.
+* the blocks, cfia and the bench fixtures, with range_select, chop_state,
+* dem_state and from_zero each 0 or 1.
 
 Vdd     vdd           0  pwl 0 0 10u {vdd}
+
+* With from_zero set, both supplies ramp from zero and the run starts
+* without an operating point, with the compliant bias source of the start-up
+* bench.
+.if (from_zero > 0.5)
+Vlogic  vdd_logic     0  pwl 0 0 10u {vdd_logic}
+Bbias   vdd           ibias  i = 2u*bias_scale*0.5*(1 + tanh((v(vdd, ibias) - 0.1)/0.03))
+Cbias   ibias         0      1p
+Rbias   vdd           ibias  1G
+.else
 Vlogic  vdd_logic     0  {vdd_logic}
 Ibias   vdd           ibias  {2u*bias_scale}
+.endif
 
 Vsig    vsig 0 0
 XBRIDGE vdd 0 inp inn vsig fixture_bridge

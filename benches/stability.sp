@@ -74,6 +74,13 @@ XADCN outn vdd 0 ref track reset fixture_adc
 set ranges = ( h l )
 let kept_tv = 0
 
+* Each loop gain is read only from the operating point that the circuit is
+* meant to hold, with the outputs at mid-supply and no differential output.
+let cm_tolerance     = 0.05
+let output_tolerance = 0.05
+let common_error     = 1
+let output_error     = 1
+
 * differential loop, ranges H and L
 foreach select 0 1
   let slot = $select + 1
@@ -82,6 +89,13 @@ foreach select 0 1
   reset
   destroy all
   unlet kept_tv
+
+  op
+  setplot const
+  let common_error = abs(op1.outp + op1.outn - op1.vdd)/2
+  let output_error = abs(op1.outp - op1.outn)
+  destroy op1
+
   alter vinj_p acmag = 0.5
   alter vinj_n acmag = 0.5
   alter vinj_n acphase = 180
@@ -105,11 +119,16 @@ foreach select 0 1
   meas ac phase find loop_deg at=crossover
   let pm = 180 + phase
   let fc_khz = crossover/1e3
-  echo "pm_{$range}_deg = $&pm"
+  if common_error < cm_tolerance & output_error < output_tolerance
+    echo "pm_{$range}_deg = $&pm"
+  else
+    echo "# range $range: wrong operating point, common mode off by $&common_error V, differential output $&output_error V"
+  end
   echo "# range $range crossover $&fc_khz kHz"
 end
 
-* common-mode loop in range L, differential loop closed
+* common-mode loop in range L, differential loop closed, from the operating
+* point checked above
 destroy all
 unlet kept_tv
 alter iinj_p acmag = 0
@@ -132,7 +151,11 @@ meas ac crossover when loop_db=0 fall=1
 meas ac phase find loop_deg at=crossover
 let pm = 180 + phase
 let fc_khz = crossover/1e3
-echo "pm_cm_deg = $&pm"
+if common_error < cm_tolerance & output_error < output_tolerance
+  echo "pm_cm_deg = $&pm"
+else
+  echo "# common-mode loop: wrong operating point, no phase margin read"
+end
 echo "# common-mode crossover $&fc_khz kHz"
 .endc
 .end

@@ -3,8 +3,8 @@
 # ---------------------------------------------------------------------------
 .PHONY: nodesets
 
-# Settles the analog top at every corner with each logic input high in turn,
-# twelve transients in parallel. Run it after a change to a block, and commit
-# its output.
+# Settles the analog top at every corner of bolmira.limits.toml and
+# crossings.toml with each logic input high in turn, three transients at a
+# time. Run it after a change to a block, and commit its output.
 nodesets: all
 	$(PYTHON) benches/nodeset.py
