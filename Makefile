@@ -4,6 +4,7 @@
 PYTHON ?= python3
 BUILD  := build
 CONFIG := signoff/bolmira.toml
+CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all setup test signoff bridge bridge-long pending clean
 
@@ -41,9 +42,10 @@ test: setup all
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory signoff
 
-# signoff's exit status decides, after the pending list is printed.
+# signoff's exit status decides, after the pending list is printed. Every
+# configuration in signoff/ is run, the crossings too.
 signoff: all
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+	@status=0; for config in $(CONFIGURATIONS); do signoff run $$config || status=$$?; done; \
 	echo; echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
 
 pending:

@@ -170,3 +170,128 @@ keeps the sinks at 0.43 V (tt) and 0.49 V (fast), and the NMOS cascodes at
 0.31 V and 0.17 V. The gain to the X nodes at fast, 4050, is close to the
 5110 of an 8 um diode and well above the 2650 of a 10 um diode, where the
 cascodes start to leave saturation.
+
+13. Operating-point guesses chosen by supply
+--------------------------------------------
+
+The guesses of the DC and ac benches picked their block by supply alone, so
+a run of the fast process at 3.0 V started from the guesses of the slow
+corner, and nothing showed that it settled in the right state. benches/nodeset.py
+now settles every corner of both sign-off configurations and picks each block
+by the kit's process parameters (sg13g2_hv_nmos_dphibo and
+sg13g2_hv_pmos_dphibo), the rppd sheet resistance (rsh_rppd), the supply and
+the bias scale. A run at a corner without a block stops at an unknown device
+model. Note that ngspice checks subcircuit names and parameters in every
+branch of ``.if``, and device models only in the branch taken, and that a
+``.param`` inside a branch is not conditional.
+
+The stability, noise, inl, cm and drift benches now check their operating
+points. Each figure is printed only when both outputs are within 50 mV of
+VDD/2 and the differential output is within 50 mV of zero (stability,
+noise) or within 30 mV of 100 times the input over each sweep (inl, cm,
+drift).
+
+Without the inner nets of gm_core among the guesses, the operating point of
+the stability bench needed gmin stepping and a transient operating point at
+tt and slow, and the slow run had not ended after 13 minutes. Those nets stay
+in the guesses.
+
+14. Settling runs at fs, 3.0 V, -20 C
+--------------------------------------
+
+The first settling run at fs, 3.0 V, -20 C stopped with "timestep too small"
+at the initial timepoint, at a divider node. At zero analog supply the ideal
+bias source drives a pin whose switch is open, and the divider string floats
+between output devices that are off. With the compliant bias source of the
+start-up bench the same run took 8.4 minutes in gmin and source stepping
+before a transient operating point. A run that fails is now repeated from
+zero supplies without an operating point (``uic``), with both supplies
+ramped and the compliant bias source, which took 24 s at that corner.
+
+The first way is kept wherever it works. When every corner was settled from
+zero, the guesses of the stacked gates in clock_driver (the ``mid`` nets)
+came out up to 0.5 V away from those of the first way, and the operating
+point of the stability bench at the slow corner and at ss, 3.0 V, -20 C with
+bcs passives then failed after gmin stepping, source stepping and a transient
+operating point. With the guesses of the first way both converge directly.
+
+15. Crossings of the specification's ranges
+-------------------------------------------
+
+The corners of the sign-off table pair the slow process with 3.0 V and
+-20 C and the fast process with 3.6 V and 85 C. The crossings below were
+each run once, outside CI, on the schematic, with
+``signoff sim signoff/crossings.toml BENCH --corner NAME -j 3`` for the
+transfer, stability, noise, startup, recovery and supply benches, and with
+no mismatch samples. The logic supply follows the analog supply, and the bias
+scale follows temperature, as signoff/crossings.toml gives.
+
+The crossings are defined in the following table.
+
+=================  =======  ======  ======  ========  ==========
+Crossing           Process  Supply  Temp.   Passives  Bias scale
+=================  =======  ======  ======  ========  ==========
+ff_3v0_hot_bcs     ff       3.0 V   85 C    bcs       1.15
+ss_3v6_cold_wcs    ss       3.6 V   -20 C   wcs       0.85
+ff_3v6_hot_wcs     ff       3.6 V   85 C    wcs       1.15
+ss_3v0_cold_bcs    ss       3.0 V   -20 C   bcs       0.85
+sf_3v0_cold        sf       3.0 V   -20 C   typical   0.85
+sf_3v0_hot         sf       3.0 V   85 C    typical   1.15
+fs_3v0_cold        fs       3.0 V   -20 C   typical   0.85
+fs_3v0_hot         fs       3.0 V   85 C    typical   1.15
+=================  =======  ======  ======  ========  ==========
+
+The transfer bench gives the following gains and errors. Each gain is that
+of one DEM state, averaged over the chopper, and without mismatch both states
+agree to seven digits. The offset without mismatch is below 0.001 uV at
+every crossing.
+
+=================  =========  =========  =============  =============
+Crossing           Gain H     Gain L     Gain error H   Gain error L
+=================  =========  =========  =============  =============
+ff_3v0_hot_bcs     99.93913   19.99732   -0.0609 %      -0.0134 %
+ss_3v6_cold_wcs    99.99495   19.99977   -0.0050 %      -0.0011 %
+ff_3v6_hot_wcs     99.95774   19.99825   -0.0423 %      -0.0087 %
+ss_3v0_cold_bcs    99.99294   19.99959   -0.0071 %      -0.0021 %
+sf_3v0_cold        99.99296   19.99955   -0.0070 %      -0.0023 %
+sf_3v0_hot         99.97461   19.99891   -0.0254 %      -0.0054 %
+fs_3v0_cold        99.99253   19.99956   -0.0075 %      -0.0022 %
+fs_3v0_hot         99.96692   19.99863   -0.0331 %      -0.0069 %
+=================  =========  =========  =============  =============
+
+The other benches give the following figures. The noise is the estimate
+from .noise of the amplifier with its choppers held. The supply current is
+recorded only, because the specification gives it at the typical corner.
+
+===============  ========  ========  ========  ============  =============  ========  ========
+Crossing         PM H      PM L      PM CM     Noise         Start-up L, H  Recovery  Supply
+===============  ========  ========  ========  ============  =============  ========  ========
+ff_3v0_hot_bcs   85.1 deg  64.8 deg  55.6 deg  35.8 nV/rtHz  11.1, 11.3 us  4.0 us    194.4 uA
+ss_3v6_cold_wcs  85.4 deg  66.5 deg  61.7 deg  29.1 nV/rtHz  11.5, 12.6 us  6.2 us    143.1 uA
+ff_3v6_hot_wcs   85.5 deg  66.5 deg  60.8 deg  35.4 nV/rtHz  11.2, 11.7 us  4.4 us    194.6 uA
+ss_3v0_cold_bcs  85.0 deg  64.7 deg  56.8 deg  29.6 nV/rtHz  10.4, 10.4 us  5.0 us    142.6 uA
+sf_3v0_cold      85.1 deg  65.0 deg  59.3 deg  28.8 nV/rtHz  10.5, 10.5 us  5.1 us    141.7 uA
+sf_3v0_hot       85.2 deg  65.5 deg  58.8 deg  36.7 nV/rtHz  11.3, 11.9 us  4.6 us    191.9 uA
+fs_3v0_cold      85.2 deg  65.6 deg  58.7 deg  29.1 nV/rtHz  11.3, 12.4 us  5.2 us    142.0 uA
+fs_3v0_hot       85.4 deg  66.1 deg  58.5 deg  37.0 nV/rtHz  11.1, 11.7 us  stopped   192.3 uA
+===============  ========  ========  ========  ============  =============  ========  ========
+
+Every figure that was read meets its limit, with the closest margins in the common-mode
+phase margin (55.6 deg at ff_3v0_hot_bcs) and the noise (37.0 nV/rtHz at
+fs_3v0_hot). The range H gain error without mismatch is largest at
+ff_3v0_hot_bcs (-0.061 %), which agrees with the finite loop gain that the
+folded-cascode headroom leaves at the hot, fast corners, and it is well inside
+the limit, so the folded cascode and the bias were left as they are. The
+mismatch spread of gain error and offset was not run at the crossings.
+
+The recovery bench at fs_3v0_hot stopped 5.9 us after the release with
+"timestep too small" at the gate of the switches that hold the output
+devices, which is a failure of the bench and not a reading. It is kept as the
+one row of signoff/crossings.toml, and it stands in signoff/pending until the
+bench runs there. At sf_3v0_cold the operating point of the stability bench
+converged only after gmin stepping and a transient operating point, and the
+outputs passed the operating-point check.
+
+The runs took 26.8 CPU-minutes for the eight transfer runs (191 s to 215 s of
+analysis each), about 15 for start-up, 13 for recovery and supply together,
+and under 3 for stability and noise together.

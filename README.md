@@ -69,6 +69,13 @@ doc/plots/bridge_step.png, which doc/plots/bridge_step.py generates from the
 two bridge.dat files (`PYTHONPATH=. python3 doc/plots/bridge_step.py H L`).
 The spikes are the chopper edges and the ADC sampling kicks.
 
+The eight crossings of process, supply, temperature and passives that the
+locked corners leave out were run once on the schematic, without mismatch
+samples, with the configuration signoff/crossings.toml. Their figures are in
+the design notes, under the crossings of the specification's ranges. The
+one bench that failed there is kept as a row of that configuration, and CI
+runs it.
+
 Every unmet or unbuilt row is in signoff/pending with its reason. The whole
 CI run took 22 minutes on 8 cores. A transfer run took 255 s to 299 s of
 analysis time and 22,461 to 23,598 timepoints, a bridge run 149 s to 170 s
@@ -115,6 +122,6 @@ The repository holds the following parts.
 | benches/ | One ngspice deck for each bench of the specification |
 | measure/ | Python that turns saved waveforms into readings |
 | gmid/ | gm/ID tables of the hv devices and their generator |
-| signoff/ | Sign-off configuration, locked limits and pending list |
+| signoff/ | Sign-off configurations, locked limits and pending list |
 | tests/ | pytest suite, its cases and the planted faults |
 | doc/ | Design review, design notes and sequencer datasheet |
