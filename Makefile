@@ -1,10 +1,10 @@
 # ---------------------------------------------------------------------------
 # Makefile    Bolmira build, tests and sign-off
 # ---------------------------------------------------------------------------
-PYTHON  ?= python3
-BUILD   := build
-CONFIG  := signoff/bolmira.toml
-CONFIGS := $(CONFIG) signoff/gm_core.toml
+PYTHON         ?= python3
+BUILD          := build
+CONFIG         := signoff/bolmira.toml
+CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all setup test signoff bridge bridge-long pending clean
 
@@ -42,9 +42,10 @@ test: setup all
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory signoff
 
-# signoff's exit status decides, after the pending list is printed.
+# signoff's exit status decides, after the pending list is printed. Every
+# configuration in signoff/ is run, the crossings too.
 signoff: all
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
+	@status=0; for config in $(CONFIGURATIONS); do signoff run $$config || status=$$?; done; \
 	echo; echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
 
 pending:
