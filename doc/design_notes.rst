@@ -356,11 +356,15 @@ mismatch spread of gain error and offset was not run at the crossings.
 
 The recovery bench at fs_3v0_hot stopped 5.9 us after the release with
 "timestep too small" at the gate of the switches that hold the output
-devices, which is a failure of the bench and not a reading. It is kept as the
-one row of signoff/crossings.toml, and it stands in signoff/pending until the
-bench runs there. At sf_3v0_cold the operating point of the stability bench
-converged only after gmin stepping and a transient operating point, and the
-outputs passed the operating-point check.
+devices, 1 ns after a sequencer edge, which is the failure of item 16.
+With the breakpoints of that item and the extracted gm_core, the same
+bench at that crossing reads 4.88 us
+(``signoff sim signoff/crossings.toml recovery --corner fs_3v0_hot``). It
+is kept as the one row of signoff/crossings.toml, which CI runs.
+
+At sf_3v0_cold the operating point of the stability bench converged only
+after gmin stepping and a transient operating point, and the outputs passed
+the operating-point check.
 
 The runs took 26.8 CPU-minutes for the eight transfer runs (191 s to 215 s of
 analysis each), about 15 for start-up, 13 for recovery and supply together,
