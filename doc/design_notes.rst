@@ -230,16 +230,20 @@ The co-simulated sequencer cannot step back. When an analog step spans
 such a CLK edge, the sequencer has already moved on when the step is
 rejected for the output edge inside it, and the retried step did not
 converge. The same recovery deck with the schematic gm_core passed that
-edge, so the extracted core moved where the steps fell. A tighter reltol of
-2.5e-4 did not help, and a maximum step of 200 ns did, at 18 % more
-timepoints. The transfer, bridge, start-up, recovery, supply and
-power-down benches now include benches/sequencer_edges.spice, which puts a
-breakpoint half a nanosecond after every chopper edge, so no step spans a
-sequencer output change. The transfer run of sample 9 at slow then
-completes with 14,119 timepoints, and the recovery bench at tt reads
-4.71 us. The transfer bench at slow over 10 samples completes every run and
-reads 3σ figures of -0.087 % (range H), 0.054 % (range L) and 15.9 uV of
-offset (``signoff sim`` on the extracted core).
+edge, so the extracted core only moved where the steps fell, and a tighter
+reltol of 2.5e-4 did not help.
+
+A breakpoint half a nanosecond after every chopper edge first let both runs
+end, but the next whole run then lost the start-up and recovery benches at
+fast, at the same kind of edge and on both the schematic and the extracted
+core. The transients that read the amplifier (transfer, full_scale_offset,
+startup, recovery, supply and power_down) now keep their steps at or below
+200 ns, from benches/step_limit.spice. Each of the five runs that had
+stopped then ended, and ``signoff sim`` of transfer at slow over 10 samples,
+of startup and recovery at every corner, and of recovery at fs, 3.0 V,
+85 C of the crossings completed every run. The transfer run of sample 9 at
+slow takes 15,519 timepoints and 130 s of analysis time. The bridge bench,
+whose steps are longer and which never stopped, keeps its own steps.
 
 17. Operating-point guesses chosen by supply
 --------------------------------------------

@@ -30,7 +30,7 @@ def main() -> None:
         axis.set_ylabel(f"range {name} (V)")
         axis.legend(loc="upper left", fontsize=8)
     axes[-1].set_xlabel("time (ms)")
-    figure.suptitle("Bridge pressure step, whole circuit, schematic, tt", fontsize=10)
+    figure.suptitle("Bridge pressure step, whole circuit, extracted gm_core, tt", fontsize=10)
     figure.tight_layout()
     figure.savefig(args.output, dpi=80)
 

@@ -112,8 +112,9 @@ The project needs the sign-off command `signoff`, which is installed on the
 machine and is the project's sign-off. Only its last line SIGNOFF PASS means
 signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list in signoff/pending, and CI prints that list. The project also uses
-ngspice 45 with d_cosim, Verilator, the IHP SG13G2 kit under $PDK_ROOT, GNU
-make and Python 3 with numpy, scipy, pytest and matplotlib.
+ngspice 45 with d_cosim, Verilator, the IHP SG13G2 kit under $PDK_ROOT with
+its KLayout PCells, GNU make and Python 3 with numpy, scipy, pytest,
+matplotlib and the klayout module.
 
 ## 4. Use
 
@@ -128,7 +129,10 @@ and then the whole sign-off, and prints the pending list:
 
     make test
 
-CI runs `.ci/run`, which installs the Python packages and calls `make test`.
+CI runs `.ci/run`, which installs the Python packages, calls `make test` and
+prints its wall and user time. `make signoff` runs every configuration in
+signoff/: bolmira.toml (the amplifier, kind models), gm_core.toml (the drawn
+gm_core, kind analog) and crossings.toml (the rows kept from the crossings).
 `make bridge-long` runs the bridge bench with conversions of 4096 CLK periods
 at the typical corner, which takes hours and is not part of sign-off.
 `make nodesets` regenerates the operating-point guesses of the DC and ac
