@@ -361,8 +361,8 @@ mismatch spread of gain error and offset was not run at the crossings.
 The recovery bench at fs_3v0_hot stopped 5.9 us after the release with
 "timestep too small" at the gate of the switches that hold the output
 devices, 1 ns after a sequencer edge, which is the failure of item 16.
-With the breakpoints of that item and the extracted gm_core, the same
-bench at that crossing reads 4.88 us
+With the step limit of that item and the extracted gm_core, the same
+bench at that crossing reads 4.91 us
 (``signoff sim signoff/crossings.toml recovery --corner fs_3v0_hot``). It
 is kept as the one row of signoff/crossings.toml, which CI runs.
 
