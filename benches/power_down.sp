@@ -9,7 +9,6 @@
 .include spice/bolmira.spice
 .include benches/fixture.spice
 .include benches/nodeset_off_bolmira.spice
-.include benches/step_limit.spice
 
 .param   half         = 20u
 .param   enable_rise  = 5u
@@ -41,6 +40,13 @@ XBRIDGE vdd_bridge 0 inp inn vsig fixture_bridge
 Vcontrol control 0 0.5
 Aclock   control clk master_clock
 .model master_clock d_osc(cntl_array=[0 1] freq_array=[1.6e6 1.6e6] duty_cycle=0.5 init_phase=0)
+
+* The sequencer leaves reset at the CLK rising edge 9.5 periods in, and no
+* conversion restarts the chopper.
+.param clock_period = 625n
+.param run_edge     = {9.5*clock_period}
+.param restart      = {run_edge}
+.include benches/sequencer_edges.spice
 Rconv   conv          0      1k
 Vrange  range_source  0      {vdd_logic}
 Rrange  range_source  range  1k
@@ -64,7 +70,7 @@ XADCN outn vdd_adc 0 ref track reset fixture_adc
 
 .control
 save i(vdd)
-tran 2u $&window_to 0 $&max_step
+tran 2u $&window_to
 meas tran running avg i(vdd) from=$&running_from to=$&running_to
 meas tran current avg i(vdd) from=$&window_from to=$&window_to
 let running_ua = -1e6*running

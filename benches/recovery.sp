@@ -10,7 +10,6 @@
 .include spice/cfia.spice
 .include spice/bolmira.spice
 .include benches/fixture.spice
-.include benches/step_limit.spice
 
 .param half    = 20u
 .param release = 40u
@@ -42,7 +41,7 @@ set wr_vecnames
 set numdgt=12
 save outp outn xdut.xamplifier.fbp xdut.xamplifier.fbn
 
-tran 0.5u 240u 0 $&max_step
+tran 0.5u 240u
 wrdata recovery.dat v(outp) v(outn)
 meas tran held_cm avg v(outp) from=30u to=39u
 meas tran held_gate_b avg v(xdut.xamplifier.fbp) from=30u to=39u

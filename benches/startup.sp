@@ -8,7 +8,6 @@
 .include spice/cfia.spice
 .include spice/bolmira.spice
 .include benches/fixture.spice
-.include benches/step_limit.spice
 
 .param half = 20u
 
@@ -28,11 +27,11 @@ set wr_vecnames
 set numdgt=12
 save outp outn
 
-tran 0.5u 240u 0 $&max_step
+tran 0.5u 240u
 wrdata startup_l.dat v(outp) v(outn)
 
 alter vselect dc = 0
-tran 0.5u 240u 0 $&max_step
+tran 0.5u 240u
 wrdata startup_h.dat v(outp) v(outn)
 .endc
 .end

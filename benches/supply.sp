@@ -10,7 +10,6 @@
 .include spice/bolmira.spice
 .include benches/fixture.spice
 .include benches/nodeset_off_bolmira.spice
-.include benches/step_limit.spice
 
 .param half = 20u
 
@@ -27,6 +26,13 @@ XBRIDGE vdd_bridge 0 inp inn vsig fixture_bridge
 Vcontrol control 0 0.5
 Aclock   control clk master_clock
 .model master_clock d_osc(cntl_array=[0 1] freq_array=[1.6e6 1.6e6] duty_cycle=0.5 init_phase=0)
+
+* The sequencer leaves reset at the CLK rising edge 9.5 periods in, and no
+* conversion restarts the chopper.
+.param clock_period = 625n
+.param run_edge     = {9.5*clock_period}
+.param restart      = {run_edge}
+.include benches/sequencer_edges.spice
 Rconv   conv          0      1k
 Rrange  range         0      1k
 Ven     en_source     0 pwl(0 0 5u 0 5.2u {vdd_logic})
@@ -45,7 +51,7 @@ XADCN outn vdd_adc 0 ref track reset fixture_adc
 
 .control
 save i(vdd)
-tran 2u 300u 0 $&max_step
+tran 2u 300u
 meas tran current avg i(vdd) from=180u to=300u
 let idd = -1e6*current
 echo "idd_ua = $&idd"

@@ -13,7 +13,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save outp outn inp inn
-tran 2u $&stop_time 0 $&max_step
+tran 2u $&stop_time
 wrdata transfer.dat v(outp) v(outn) v(inp) v(inn)
 let timepoints = length(time)
 echo "# timepoints $&timepoints"

@@ -226,24 +226,25 @@ transfer bench at slow, sample 9, at the first restart (12.19 us), and the
 recovery bench at tt at a chopper edge 5.9 us after the release. Each run
 stopped 1 ns after a CLK edge at which a sequencer output changed, and
 d_cosim reported that the analog time had fallen behind the co-simulation.
-The co-simulated sequencer cannot step back. When an analog step spans
-such a CLK edge, the sequencer has already moved on when the step is
-rejected for the output edge inside it, and the retried step did not
-converge. The same recovery deck with the schematic gm_core passed that
-edge, so the extracted core only moved where the steps fell, and a tighter
-reltol of 2.5e-4 did not help.
+The co-simulated sequencer cannot step back. When an analog step that spans
+such a CLK edge is rejected, the sequencer has already moved on, and the
+retried steps then collapsed at the output edge 1 ns later. The same
+recovery deck with the schematic gm_core passed that edge, so the extracted
+core only moved where the steps fell. A tighter reltol of 2.5e-4 and an
+iteration limit itl4 of 100 did not help.
 
-A breakpoint half a nanosecond after every chopper edge first let both runs
-end, but the next whole run then lost the start-up and recovery benches at
-fast, at the same kind of edge and on both the schematic and the extracted
-core. The transients that read the amplifier (transfer, full_scale_offset,
-startup, recovery, supply and power_down) now keep their steps at or below
-200 ns, from benches/step_limit.spice. Each of the five runs that had
-stopped then ended, and ``signoff sim`` of transfer at slow over 10 samples,
-of startup and recovery at every corner, and of recovery at fs, 3.0 V,
-85 C of the crossings completed every run. The transfer run of sample 9 at
-slow takes 15,519 timepoints and 130 s of analysis time. The bridge bench,
-whose steps are longer and which never stopped, keeps its own steps.
+Two fixes were tried in whole runs and each left one more such stop. A
+breakpoint half a nanosecond after every chopper edge lost the start-up and
+recovery benches at fast, on the schematic and on the extracted core alike,
+and steps of at most 200 ns lost the transfer bench at tt, sample 3, at
+612 us. The transfer, full_scale_offset, bridge, startup, recovery, supply
+and power_down benches now include benches/sequencer_edges.spice, which puts
+two breakpoints 5 ns ahead of every chopper edge, so each edge is crossed by
+a short step. The four decks that had stopped in these runs (transfer at
+slow, sample 9, and at tt, sample 3, recovery at tt and start-up at fast)
+each ran to its end with these breakpoints in place of the fix that it had
+stopped with. The transfer run of sample 3 at tt
+takes 13,705 timepoints and 118 s of analysis time.
 
 17. Operating-point guesses chosen by supply
 --------------------------------------------
@@ -361,8 +362,8 @@ mismatch spread of gain error and offset was not run at the crossings.
 The recovery bench at fs_3v0_hot stopped 5.9 us after the release with
 "timestep too small" at the gate of the switches that hold the output
 devices, 1 ns after a sequencer edge, which is the failure of item 16.
-With the step limit of that item and the extracted gm_core, the same
-bench at that crossing reads 4.91 us
+With the breakpoints of that item and the extracted gm_core, the same
+bench at that crossing reads 4.88 us
 (``signoff sim signoff/crossings.toml recovery --corner fs_3v0_hot``). It
 is kept as the one row of signoff/crossings.toml, which CI runs.
 
