@@ -193,8 +193,8 @@ The second review gave five further cases. Each is kept with its outcome.
 The first whole circuit was reviewed against its netlists and its sign-off
 run (W1 to W8), and the changes to the plan that followed were reviewed once
 more (V1 to V5). The table gives each finding with the run that covers it.
-Figures come from the ``signoff run`` of record named in the README, on the
-extracted gm_core, unless a row names another run.
+Figures come from the CI run of revision 3ef3f3f on the extracted gm_core,
+unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -213,13 +213,20 @@ extracted gm_core, unless a row names another run.
      - The crossings of the specification's ranges are run with the
        shortest benches, and the transfer bench prints the gain of each DEM
        state, so the systematic and random parts are seen apart.
-     - CROSSINGS_W1
+     - Crossings (design notes, item 19): the worst range H gain error
+       without mismatch is -0.061 % at ff, 3.0 V, 85 °C with bcs passives,
+       so the folded cascode was left as it is. transfer at fast over 10
+       samples: mean -0.058 % and σ 0.025 % in range H, so the 3σ
+       figure of -0.132 % is mostly systematic, and DEM states 0 and 1 read
+       +0.021 % and -0.137 % on average
    * - W2
      - EN low left the output stage drawing up to 40 uA after operation.
      - serious
      - vbp_ab and vbn_ab of output_stage are clamped to their off rails
        while EN is low. Every other bias line already was.
-     - power_down, project row of at most 1 uA: POWER_DOWN_FIGURES
+     - power_down, project row of at most 1 uA: 2.1 nA (tt), 2.0 nA (slow) and 4.4 nA (fast), against
+       10.5 uA (tt), 40.6 uA (slow) and 0.14 uA (fast) before the clamps
+       (design notes, item 13)
    * - W3
      - An ADC that times its samples from an asynchronous CONV reads DEM
        pairs between +0.10 % and -0.23 %.
@@ -256,13 +263,20 @@ extracted gm_core, unless a row names another run.
      - gm_core is drawn as a cross-quad of four N-well islands, two a pair
        on the diagonals, each with its own tap ring tied to its own tail.
      - signoff/gm_core.toml: zero DRC errors, LVS match, and Δ at most
-       GM_MATCH_3SIGMA at 3σ over 10 samples against 1.7 %
+       -0.52 % to +0.56 % (slow) at 3σ over 10 samples against 1.7 %
    * - W8
      - The operating-point guesses were chosen by supply voltage, so a fast
        process at 3.0 V started from the slow corner's guesses.
      - minor
-     - CROSSINGS_W8_FIX
-     - CROSSINGS_W8_RUN
+     - The guesses are generated for every corner of both sign-off
+       configurations and picked by the kit's process parameters, the rppd
+       sheet resistance, the supply and the bias scale, and a run at any
+       other corner stops. The stability, noise, inl, cm and drift benches
+       print no figure unless the outputs sit within 50 mV of VDD/2 and the
+       differential output matches the input.
+     - Every DC and ac bench at the three corners passed its check, and
+       stability and noise at the eight crossings did too (design notes,
+       items 17 and 19).
    * - V1
      - The gm_core row cannot see the placement, because the kit's mismatch
        has no term for position.
@@ -289,7 +303,8 @@ extracted gm_core, unless a row names another run.
        (128 CLK periods), and the first restart comes 7 us after EN. A run
        at tt fell from 23,167 to 13,400 timepoints with the gain errors
        unchanged within 0.00002 %. .ci/run prints its wall and user time.
-     - ``time bash .ci/run``: CI_TIME
+     - ``time bash .ci/run`` on a clean clone of 3ef3f3f: 15.9 minutes of
+       wall time and 101 CPU-minutes of user time
    * - V4
      - range_l needs three CLK edges, not two, before it is known.
      - serious
@@ -301,4 +316,5 @@ extracted gm_core, unless a row names another run.
      - serious
      - A crossing row runs only the bench that failed, at that crossing
        alone and without samples.
-     - CROSSINGS_V5
+     - signoff/crossings.toml holds one row, recovery at fs, 3.0 V, 85 °C,
+       one run of about a minute: 4.88 us in the CI run

@@ -36,75 +36,82 @@ rtl/sequencer.sv through ngspice's d_cosim with Verilator.
 ## 2. Results
 
 The table gives each row of the specification with its worst figure from
-the `signoff run` of this revision in CI on 2026-12-20, which ended SIGNOFF
-OPEN. Every figure comes from the schematic, at the corners tt (3.3 V,
-27 C), slow (ss, 3.0 V, -20 C) and fast (ff, 3.6 V, 85 C). Gain error and
-offset are over 10 mismatch samples a corner.
+two runs. The extracted column comes from the sign-off run of CI on
+revision 3ef3f3f (`signoff run signoff/bolmira.toml`, SIGNOFF OPEN), in
+which gm_core is simulated from its drawn and extracted layout. The
+schematic column comes from `signoff sim signoff/bolmira.toml ... --schematic`
+of every bench on revision d6338f6, with gm_core as its schematic. Its
+benches differ from those of CI only in a step limit of 200 ns, which was
+later replaced by breakpoints ahead of the sequencer edges (design notes,
+item 16). In both, the other blocks are schematics with estimated wire
+loads, and the corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -20 C) and
+fast (ff, 3.6 V, 85 C). Gain error and offset are over 10 mismatch samples
+a corner, given as the worst of mean ± 3σ.
 
-| Row | Limit | Figure (schematic) | Status |
-|---|---|---|---|
-| function_tt, bridge step at tt | ±0.25 % | -0.0077 % (H), -0.0015 % (L) | met |
-| function, bridge step at every corner | ±0.25 % | -0.049 % at fast, range H | met |
-| gain_error_h | ±0.25 % (3σ) | -0.160 % (3σ at fast) | met |
-| gain_error_l | ±0.25 % (3σ) | -0.061 % (3σ at fast) | met |
-| offset | ±40 µV (3σ) | 12.5 µV (3σ at fast) | met |
-| noise_h | 40 nV/√Hz | 35.1 nV/√Hz at fast | met |
-| supply_current | 300 µA | 168 µA at tt | met |
-| startup | 20 µs | 11.8 µs at tt | met |
-| inl_h | 500 ppm | 1.7 ppm at fast | met |
-| phase_margin_h | 50° | 85.2° at fast | met |
-| phase_margin_l | 50° | 65.1° at fast | met |
-| phase_margin_cm | 50° | 55.9° at fast | met |
-| cm_gain_change (stretch) | 0.05 % | 0.039 % at tt | met |
-| gain_drift (stretch) | 10 ppm/°C | 4.3 ppm/°C at fast | met |
-| recovery (project row) | 20 µs | 5.8 µs at slow | met |
-| model, logic and flow rows | | not built | pending |
+| Row | Limit | Schematic core | Extracted core | Status |
+|---|---|---|---|---|
+| function_tt | ±0.25 % | -0.00771 % at tt H | -0.00741 % at tt H | met |
+| function | ±0.25 % | -0.0486 % at fast H | -0.0479 % at fast H | met |
+| gain_error_h | ±0.25 % | -0.123 % at fast, 3σ | -0.132 % at fast, 3σ | met |
+| gain_error_l | ±0.25 % | -0.065 % at fast, 3σ | -0.058 % at fast, 3σ | met |
+| offset | ±40 µV | 12.51 µV at fast, 3σ | 16.26 µV at tt, 3σ | met |
+| noise_h | 40 nV/√Hz | 35.07 nV/√Hz at fast | 34.99 nV/√Hz at fast | met |
+| supply_current | 300 µA | 168.2 µA at tt | 168.4 µA at tt | met |
+| startup | 20 µs | 11.79 µs at tt | 11.79 µs at tt | met |
+| inl_h | 500 ppm | 1.739 ppm at fast | 1.717 ppm at fast | met |
+| phase_margin_h | 50° | 85.16° at fast | 85.16° at fast | met |
+| phase_margin_l | 50° | 65.2° at fast | 65.14° at fast | met |
+| phase_margin_cm | 50° | 55.86° at fast | 55.66° at fast | met |
+| cm_gain_change (stretch) | 0.05 % | 0.0391 % at tt | 0.0391 % at tt | met (stretch) |
+| gain_drift (stretch) | 10 ppm/°C | 4.282 ppm/°C at fast | 4.232 ppm/°C at fast | met (stretch) |
+| recovery | 20 µs | 5.74 µs at slow | 5.679 µs at slow | met |
+| power_down | 1 µA | 0.00422 µA at fast | 0.00439 µA at fast | met |
+| full_scale_offset_h | ±0.25 % | 0.0116 % at slow | 0.0119 % at slow | met |
+| full_scale_offset_l | ±0.25 % | 0.0352 % at slow | 0.0352 % at slow | met |
+| model, logic and flow rows | | not built | not built | pending |
 
-The recovery row is the project's own. It releases the amplifier from both
-outputs held at VDD, where the divider cuts off pair B, and reads the
-settling time as the start-up row does.
+The recovery, power_down and full_scale_offset rows are the project's own.
+Recovery releases the amplifier from both outputs held at VDD, where the
+divider cuts off pair B, and reads the settling time as the start-up row
+does. Power_down reads the VDD current with EN low after a period of
+operation. Full_scale_offset reads the gain at full scale and 3.0 V with
+the chopper ripple of the 3σ total offset of pairs, sinks and sources
+applied as a current between the folding nodes.
 
-The bridge records of that run at the typical corner are plotted in
-doc/plots/bridge_step.png, which doc/plots/bridge_step.py generates from the
-two bridge.dat files (`PYTHONPATH=. python3 doc/plots/bridge_step.py H L`).
-The spikes are the chopper edges and the ADC sampling kicks.
+The pairs, tails and switches of gm_core are drawn by layout/gm_core.py
+(doc/plots/gm_core_layout.png), and signoff/gm_core.toml signs off that
+layout alone. The CI run of 3ef3f3f ended SIGNOFF PASS for it, with zero
+DRC errors, an LVS match, the planted layout fault caught by LVS and the
+figures in the table below. Δ = Gm_A/Gm_B − 1 is read at balance on the
+extracted netlist over 10 mismatch samples at each corner.
+
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| Δ, mean − 3σ and mean + 3σ | −0.47 %, +0.50 % | −0.52 %, +0.56 % | −0.42 %, +0.45 % | ±1.7 % |
+| Area | 15,619 µm² | | | |
+| Extracted wiring capacitance | 618 fF | | | |
 
 The eight crossings of process, supply, temperature and passives that the
 locked corners leave out were run once on the schematic, without mismatch
 samples, with the configuration signoff/crossings.toml. Their figures are in
-the design notes, under the crossings of the specification's ranges. The
-one bench that failed there is kept as a row of that configuration, and CI
-runs it.
+the design notes, under the crossings of the specification's ranges. Every
+figure met its limit, and the one bench that stopped there (recovery at fs,
+3.0 V, 85 C) is kept as a row of that configuration, which CI runs and which
+reads 4.88 µs on the extracted core.
 
-Every unmet or unbuilt row is in signoff/pending with its reason. The whole
-CI run took 22 minutes on 8 cores. A transfer run took 255 s to 299 s of
-analysis time and 22,461 to 23,598 timepoints, a bridge run 149 s to 170 s
-and 13,065 to 14,001. These times vary from run to run with the load on
-the machine. The noise figure is an estimate from .noise of the
-amplifier with its choppers held, as ngspice has no periodic noise analysis.
+The bridge records of the CI run at the typical corner are plotted in
+doc/plots/bridge_step.png, which doc/plots/bridge_step.py generates from the
+two bridge.dat files (`PYTHONPATH=. python3 doc/plots/bridge_step.py H L`).
+The spikes are the chopper edges and the ADC sampling kicks.
 
-The pairs, tails and switches of gm_core are drawn by layout/gm_core.py,
-and signoff/gm_core.toml signs off that layout alone with its own row. The
-row is Δ = Gm_A/Gm_B − 1 at balance on the extracted netlist, over 10
-mismatch samples at each corner. Its run ended SIGNOFF PASS, with zero DRC
-errors, an LVS match and the planted layout fault caught by LVS. The table
-gives its figures.
-
-| Corner | Mean of Δ | 3σ of Δ | Limit |
-|---|---|---|---|
-| tt | 0.017 % | 0.485 % | ±1.7 % |
-| slow | 0.017 % | 0.541 % | ±1.7 % |
-| fast | 0.016 % | 0.437 % | ±1.7 % |
-
-The layout covers 15,619 µm² and carries 618 fF of extracted wiring
-capacitance. The whole-circuit table above comes from the run before the
-layout was drawn, with estimated wire loads in gm_core. Since then every
-bench of signoff/bolmira.toml simulates the extracted gm_core, and the
-whole sign-off has not been run again. Single runs at tt without mismatch
-read a range H gain error of −0.0076 % (transfer, against −0.0079 % on the
-schematic with its wire loads) and a range L phase margin of 65.7°
-(stability, against 65.7°).
-doc/plots/gm_core_layout.png shows the layout.
+Every unmet or unbuilt row is in signoff/pending with its reason. The CI run took 15.9
+minutes of wall time and 101 CPU-minutes of user time on 8 cores, against a
+budget of 200 CPU-minutes. A transfer run took 114 s to 146 s of analysis
+time and 14,147 to 14,868 timepoints, a bridge run 150 s to 170 s and
+14,230 to 15,346. These times vary from run to run with the load on the
+machine.
+The noise figure is an estimate from .noise of the amplifier with its
+choppers held, as ngspice has no periodic noise analysis.
 
 ## 3. Tools
 
