@@ -116,7 +116,8 @@ def step_error_pct(baseline: Pair, step: Pair, gain: float) -> float:
     return 100 * ((step.vout - baseline.vout) / (gain * change) - 1)
 
 
-def measure(path: str | Path, range_select: int, timing: Timing, baseline: int = 0, step: int = 2) -> Result:
+def measure(path: str | Path, range_select: int, timing: Timing, baseline: int = 0, step: int = 2, *,
+            end: float) -> Result:
     if range_select not in NOMINAL_GAIN:
         raise ReadingError(f"range select {range_select} is neither 0 (range H) nor 1 (range L)")
     if timing.halves < 2 or timing.halves % 2:
@@ -124,7 +125,7 @@ def measure(path: str | Path, range_select: int, timing: Timing, baseline: int =
     if not 0 <= baseline <= step - 2:
         raise ReadingError(f"the step pair ({step}) must follow the whole baseline pair ({baseline})")
 
-    record = waveform.read(path, COLUMNS)
+    record = waveform.read(path, COLUMNS, end)
     found = restarts(record, step + 2, timing)
     last = found[step + 1] + timing.conversion_length - timing.lead
     if last > record["time"][-1]:
@@ -155,11 +156,12 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--lead", type=float, required=True, help="s before each half-period end")
     parser.add_argument("--baseline", type=int, default=0, help="first conversion of the baseline pair")
     parser.add_argument("--step", type=int, default=2, help="first conversion of the step pair")
+    parser.add_argument("--end", type=float, required=True, help="s, end of the simulated record")
     args = parser.parse_args(argv)
 
     timing = Timing(args.half_period, args.halves, args.lead)
     try:
-        result = measure(args.record, args.range_select, timing, args.baseline, args.step)
+        result = measure(args.record, args.range_select, timing, args.baseline, args.step, end=args.end)
     except (WaveformError, ReadingError) as error:
         print(f"measure.bridge: {error}", file=sys.stderr)
         return 1

@@ -73,9 +73,10 @@ def settle_time(time: np.ndarray, differential: np.ndarray, common: np.ndarray,
     return float(time[last] + fraction * (time[last + 1] - time[last]))
 
 
-def measure(path: str | Path, period: float, t0: float, target: Target, tolerance: float = 0.015) -> float:
+def measure(path: str | Path, period: float, t0: float, target: Target, tolerance: float = 0.015, *,
+            end: float) -> float:
     """Settling time in s after t0."""
-    record = waveform.read(path, COLUMNS)
+    record = waveform.read(path, COLUMNS, end)
     time = record["time"]
     if time[-1] - time[0] < 2 * period:
         raise WaveformError(f"{path}: the record spans {time[-1] - time[0]:.6g} s, "
@@ -102,11 +103,12 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--gain-tolerance", type=float, default=0.02, help="fraction of gain * vin")
     parser.add_argument("--cm-tolerance", type=float, default=0.05, help="V")
     parser.add_argument("--name", default="settle_us", help="name of the printed figure")
+    parser.add_argument("--end", type=float, required=True, help="s, end of the simulated record")
     args = parser.parse_args(argv)
 
     target = Target(args.gain, args.vin, args.vdd, args.gain_tolerance, args.cm_tolerance)
     try:
-        settle = measure(args.record, args.period, args.t0, target, args.tolerance)
+        settle = measure(args.record, args.period, args.t0, target, args.tolerance, end=args.end)
     except (WaveformError, ReadingError) as error:
         print(f"measure.startup: {error}", file=sys.stderr)
         return 1

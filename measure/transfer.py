@@ -150,9 +150,9 @@ def figures(found: dict[tuple[str, int], Line]) -> dict[str, float]:
     }
 
 
-def measure(path: str | Path, timing: Timing, order: str = "state",
-            first_state: int = 0) -> tuple[dict[str, float], dict[tuple[str, int], Line]]:
-    found = lines(waveform.read(path, COLUMNS), timing, order, first_state)
+def measure(path: str | Path, timing: Timing, order: str = "state", first_state: int = 0, *,
+            end: float) -> tuple[dict[str, float], dict[tuple[str, int], Line]]:
+    found = lines(waveform.read(path, COLUMNS, end), timing, order, first_state)
     return figures(found), found
 
 
@@ -185,11 +185,12 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--order", choices=("state", "sign"), default="state", help="segment order")
     parser.add_argument("--first-state", type=int, choices=STATES, default=0,
                         help="DEM state of the first segment of each range")
+    parser.add_argument("--end", type=float, required=True, help="s, end of the simulated record")
     args = parser.parse_args(argv)
 
     timing = Timing(args.settle, args.periods, args.half_period, args.lead, args.start)
     try:
-        values, found = measure(args.record, timing, args.order, args.first_state)
+        values, found = measure(args.record, timing, args.order, args.first_state, end=args.end)
     except (WaveformError, ReadingError) as error:
         print(f"measure.transfer: {error}", file=sys.stderr)
         return 1

@@ -69,11 +69,13 @@ def rows(lines: list[str], start: int, width: int, path: Path) -> np.ndarray:
     return table.reshape(-1, width)
 
 
-def read(path: str | Path, names: list[str]) -> dict[str, np.ndarray]:
+def read(path: str | Path, names: list[str], end: float | None = None) -> dict[str, np.ndarray]:
     """Columns of a wrdata record, keyed by the names asked for.
 
     A name matches its header entry without regard to case, and a bare node
-    name (outp) also matches its voltage (v(outp)).
+    name (outp) also matches its voltage (v(outp)). With end given, a record
+    that stops before that time fails, so that a run cut short at a row
+    boundary is not read as a whole one.
     """
     path = Path(path)
     try:
@@ -105,7 +107,19 @@ def read(path: str | Path, names: list[str]) -> dict[str, np.ndarray]:
                             f"({time[row - 1]:.12g} then {time[row]:.12g}); "
                             "if it only repeats, write the record with more digits (set numdgt)")
 
+    if end is not None:
+        check_end(time, end, path)
+
     return {name: table[:, column(header, name, path)] for name in names}
+
+
+def check_end(time: np.ndarray, end: float, path: Path) -> None:
+    """The record must reach the end time of its bench."""
+    if not np.isfinite(end) or end <= time[0]:
+        raise WaveformError(f"{path}: end time {end:.9g} s is not after the record's start at {time[0]:.9g} s")
+    if time[-1] < end - 1e-9 * abs(end):
+        raise WaveformError(f"{path}: the record stops at {time[-1]:.9g} s, "
+                            f"before the end of the bench at {end:.9g} s")
 
 
 def line_of_row(lines: list[str], header: int, row: int) -> int:

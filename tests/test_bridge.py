@@ -20,6 +20,7 @@ RIPPLE = 0.17
 
 BASELINE_VIN = 5.0e-3
 STEP_VIN     = 12.0e-3
+END          = FIRST + 4 * TIMING.conversion_length
 
 
 def bridge_record(piecewise, gains=(100.20, 99.95), offset=2e-3, step_vin=STEP_VIN,
@@ -58,7 +59,7 @@ def step_error(gains, gain_nominal=100.0) -> float:
 # Known answers
 # ---------------------------------------------------------------------------
 def test_step_error(write_record, piecewise):
-    result = bridge.measure(write_record(bridge_record(piecewise)), 0, TIMING)
+    result = bridge.measure(write_record(bridge_record(piecewise)), 0, TIMING, end=END)
 
     assert result.step_error_pct == pytest.approx(step_error((100.20, 99.95)), abs=1e-6)
     assert result.step.vin - result.baseline.vin == pytest.approx(STEP_VIN - BASELINE_VIN, abs=1e-12)
@@ -66,14 +67,14 @@ def test_step_error(write_record, piecewise):
 
 
 def test_swapped_dem_order_gives_same_error(write_record, piecewise):
-    result = bridge.measure(write_record(bridge_record(piecewise, gains=(99.95, 100.20))), 0, TIMING)
+    result = bridge.measure(write_record(bridge_record(piecewise, gains=(99.95, 100.20))), 0, TIMING, end=END)
 
     assert result.step_error_pct == pytest.approx(step_error((100.20, 99.95)), abs=1e-6)
 
 
 def test_falling_step_and_low_gain(write_record, piecewise):
     path = write_record(bridge_record(piecewise, gains=(99.70, 99.90), step_vin=-4e-3))
-    result = bridge.measure(path, 0, TIMING)
+    result = bridge.measure(path, 0, TIMING, end=END)
 
     assert result.step_error_pct == pytest.approx(step_error((99.70, 99.90)), abs=1e-6)
     assert result.state_changes == pytest.approx((-9e-3, -9e-3), abs=1e-12)
@@ -82,13 +83,13 @@ def test_falling_step_and_low_gain(write_record, piecewise):
 def test_range_l_nominal_gain(write_record, piecewise):
     path = write_record(bridge_record(piecewise, gains=(20.03, 20.01), step_vin=60e-3))
 
-    assert bridge.measure(path, 1, TIMING).step_error_pct == pytest.approx(step_error((20.03, 20.01), 20), abs=1e-6)
+    assert bridge.measure(path, 1, TIMING, end=END).step_error_pct == pytest.approx(step_error((20.03, 20.01), 20), abs=1e-6)
 
 
 def test_pairs_counted_from_first_edge(write_record, piecewise):
     path = write_record(bridge_record(piecewise, conversions=5, step_at=3))
 
-    result = bridge.measure(path, 0, TIMING, baseline=1, step=3)
+    result = bridge.measure(path, 0, TIMING, baseline=1, step=3, end=END)
 
     assert (result.baseline.first, result.step.first) == (1, 3)
     assert result.step_error_pct == pytest.approx(step_error((100.20, 99.95)), abs=1e-6)
@@ -96,7 +97,7 @@ def test_pairs_counted_from_first_edge(write_record, piecewise):
 
 def test_overlapping_pairs_refused(write_record, piecewise):
     with pytest.raises(ReadingError, match="must follow"):
-        bridge.measure(write_record(bridge_record(piecewise)), 0, TIMING, baseline=1, step=2)
+        bridge.measure(write_record(bridge_record(piecewise)), 0, TIMING, baseline=1, step=2, end=END)
 
 
 # ---------------------------------------------------------------------------
@@ -112,12 +113,12 @@ def test_overlapping_pairs_refused(write_record, piecewise):
 ])
 def test_bad_timing_fails(write_record, piecewise, change, message):
     with pytest.raises(ReadingError, match=message):
-        bridge.measure(write_record(bridge_record(piecewise, **change)), 0, TIMING)
+        bridge.measure(write_record(bridge_record(piecewise, **change)), 0, TIMING, end=END)
 
 
 def test_no_step_fails(write_record, piecewise):
     with pytest.raises(ReadingError, match="input does not change"):
-        bridge.measure(write_record(bridge_record(piecewise, step_vin=BASELINE_VIN)), 0, TIMING)
+        bridge.measure(write_record(bridge_record(piecewise, step_vin=BASELINE_VIN)), 0, TIMING, end=END)
 
 
 def test_record_cut_short_fails(write_record, piecewise):
@@ -126,15 +127,26 @@ def test_record_cut_short_fails(write_record, piecewise):
     path = write_record({name: values[kept] for name, values in record.items()})
 
     with pytest.raises(WaveformError, match="ends at"):
-        bridge.measure(path, 0, TIMING)
+        bridge.measure(path, 0, TIMING, end=FIRST + 3 * TIMING.conversion_length)
+
+
+def test_record_cut_at_a_row_fails(write_record, piecewise):
+    record = bridge_record(piecewise)
+    bench_end = record["time"][-1]
+    kept = record["time"] <= bench_end - 5e-6
+    path = write_record({name: values[kept] for name, values in record.items()})
+
+    assert bridge.measure(path, 0, TIMING, end=END).step_error_pct == pytest.approx(step_error((100.20, 99.95)), abs=1e-6)
+    with pytest.raises(WaveformError, match="before the end of the bench"):
+        bridge.measure(path, 0, TIMING, end=bench_end)
 
 
 # ---------------------------------------------------------------------------
 # Command line
 # ---------------------------------------------------------------------------
-def run(root, path):
+def run(root, path, *extra):
     command = [sys.executable, "-m", "measure.bridge", str(path), "--range-select", "0", "--half-period", "20e-6",
-               "--halves", "16", "--lead", "1e-6", "--baseline", "0", "--step", "2"]
+               "--halves", "16", "--lead", "1e-6", "--baseline", "0", "--step", "2", "--end", f"{END!r}", *extra]
     return subprocess.run(command, cwd=root, capture_output=True, text=True)
 
 
@@ -161,3 +173,15 @@ def test_command_fails_on_garbled_file(root, write_record, piecewise):
     assert done.stdout == ""
     assert "is not a finite number" in done.stderr
     assert len(done.stderr.strip().splitlines()) == 1
+
+
+def test_command_fails_on_record_cut_at_a_row(root, write_record, piecewise):
+    record = bridge_record(piecewise)
+    kept = record["time"] <= END + 1e-6
+    path = write_record({name: values[kept] for name, values in record.items()})
+
+    done = run(root, path, "--end", f"{END + 5e-6!r}")
+
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "before the end of the bench" in done.stderr

@@ -22,6 +22,7 @@ TOLERANCE = 0.015
 TARGET    = startup.Target(gain=GAIN, vin=VIN, vdd=VDD)
 
 SETTLE = TAU * np.log(GAIN * VIN / TOLERANCE)
+END    = 190e-6
 
 
 def first_order(end: float = 200e-6, ripple: float = 0.05) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
@@ -44,7 +45,7 @@ def outputs(time, differential, common) -> dict[str, np.ndarray]:
 def test_first_order_settling(write_record):
     path = write_record(outputs(*first_order()))
 
-    assert startup.measure(path, PERIOD, T0, TARGET) == pytest.approx(SETTLE, abs=STEP)
+    assert startup.measure(path, PERIOD, T0, TARGET, end=END) == pytest.approx(SETTLE, abs=STEP)
 
 
 def test_slower_common_mode_sets_time(write_record):
@@ -52,7 +53,7 @@ def test_slower_common_mode_sets_time(write_record):
     common = VDD / 2 * (1 - np.exp(-np.maximum(time - T0, 0) / 5e-6))
     expected = 5e-6 * np.log(VDD / 2 / TOLERANCE)
 
-    assert startup.measure(write_record(outputs(time, differential, common)), PERIOD, T0, TARGET) == \
+    assert startup.measure(write_record(outputs(time, differential, common)), PERIOD, T0, TARGET, end=END) == \
         pytest.approx(expected, abs=STEP)
 
 
@@ -63,7 +64,7 @@ def test_last_excursion_counts(write_record, sizes, last_over):
     for start, size in zip((40e-6, 60e-6), sizes):
         differential[(time >= start) & (time < start + 1e-6)] += size
 
-    settle = startup.measure(write_record(outputs(time, differential, common)), PERIOD, T0, TARGET)
+    settle = startup.measure(write_record(outputs(time, differential, common)), PERIOD, T0, TARGET, end=END)
 
     assert settle + T0 == pytest.approx(last_over, abs=STEP)
 
@@ -84,17 +85,27 @@ def test_final_state(write_record, outp, outn, message):
     path = write_record({"time": time, "v(outp)": np.full_like(time, outp), "v(outn)": np.full_like(time, outn)})
 
     if message is None:
-        assert startup.measure(path, PERIOD, T0, TARGET) == pytest.approx(-T0)
+        assert startup.measure(path, PERIOD, T0, TARGET, end=END) == pytest.approx(-T0)
     else:
         with pytest.raises(ReadingError, match=message):
-            startup.measure(path, PERIOD, T0, TARGET)
+            startup.measure(path, PERIOD, T0, TARGET, end=END)
 
 
 def test_record_shorter_than_two_periods_fails(write_record):
     path = write_record(outputs(*first_order(end=70e-6)))
 
     with pytest.raises(WaveformError, match="shorter than two periods"):
-        startup.measure(path, PERIOD, T0, TARGET)
+        startup.measure(path, PERIOD, T0, TARGET, end=70e-6)
+
+
+def test_record_cut_at_a_row_fails(write_record):
+    time, differential, common = first_order()
+    kept = time <= 160e-6
+    path = write_record(outputs(time[kept], differential[kept], common[kept]))
+
+    assert startup.measure(path, PERIOD, T0, TARGET, end=160e-6) == pytest.approx(SETTLE, abs=STEP)
+    with pytest.raises(WaveformError, match="before the end of the bench"):
+        startup.measure(path, PERIOD, T0, TARGET, end=200e-6)
 
 
 # ---------------------------------------------------------------------------
@@ -102,7 +113,7 @@ def test_record_shorter_than_two_periods_fails(write_record):
 # ---------------------------------------------------------------------------
 def run(root, path, *extra):
     command = [sys.executable, "-m", "measure.startup", str(path), "--period", "40e-6", "--t0", "10e-6",
-               "--gain", "20", "--vin", "37.5e-3", "--vdd", "3.3", *extra]
+               "--gain", "20", "--vin", "37.5e-3", "--vdd", "3.3", "--end", "190e-6", *extra]
     return subprocess.run(command, cwd=root, capture_output=True, text=True)
 
 
@@ -142,3 +153,15 @@ def test_command_fails_on_truncated_file(root, write_record):
 
     assert done.returncode != 0
     assert "fields where the header has 3" in done.stderr
+
+
+def test_command_fails_on_record_cut_at_a_row(root, write_record):
+    time, differential, common = first_order()
+    kept = time <= 160e-6
+    path = write_record(outputs(time[kept], differential[kept], common[kept]))
+
+    done = run(root, path, "--end", "200e-6")
+
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "before the end of the bench at 0.0002 s" in done.stderr

@@ -27,6 +27,8 @@ OFFSET_UV    = 10.0
 STATE_ERRORS     = {("h", 0): 0.30, ("h", 1): -0.10, ("l", 0): -0.10, ("l", 1): -0.20}
 HALF_DIFFERENCES = {"h": 0.20, "l": 0.05}
 
+END = 8 * TIMING.segment_length
+
 
 def chopped_record(gains: dict, offsets: dict, order: str = "state", first_state: int = 0) -> dict[str, np.ndarray]:
     """Eight segments with vout = G*(vin + offset) and a chopper ripple on both sides."""
@@ -63,7 +65,7 @@ def record(write_record):
 # Known answers
 # ---------------------------------------------------------------------------
 def test_gain_error_and_offset(record):
-    values, found = transfer.measure(record, TIMING)
+    values, found = transfer.measure(record, TIMING, end=END)
 
     assert values["gain_error_h_pct"] == pytest.approx(GAIN_ERROR_H, abs=1e-6)
     assert values["gain_error_l_pct"] == pytest.approx(GAIN_ERROR_L, abs=1e-6)
@@ -74,13 +76,13 @@ def test_gain_error_and_offset(record):
 
 def test_offset_sign_follows_output(write_record):
     negative = {key: -value for key, value in OFFSETS.items()}
-    values, _ = transfer.measure(write_record(chopped_record(GAINS, negative)), TIMING)
+    values, _ = transfer.measure(write_record(chopped_record(GAINS, negative)), TIMING, end=END)
 
     assert values["offset_uv"] == pytest.approx(-OFFSET_UV, abs=1e-3)
 
 
 def test_swapped_dem_order_gives_same_figures(write_record):
-    values, found = transfer.measure(write_record(chopped_record(swapped(GAINS), swapped(OFFSETS))), TIMING)
+    values, found = transfer.measure(write_record(chopped_record(swapped(GAINS), swapped(OFFSETS))), TIMING, end=END)
 
     assert found["h", 0].gain == pytest.approx(99.90, abs=1e-7)
     assert values["gain_error_h_pct"] == pytest.approx(GAIN_ERROR_H, abs=1e-6)
@@ -90,7 +92,7 @@ def test_swapped_dem_order_gives_same_figures(write_record):
 
 def test_sign_order_gives_same_figures(write_record):
     path = write_record(chopped_record(GAINS, OFFSETS, order="sign"))
-    values, _ = transfer.measure(path, TIMING, order="sign")
+    values, _ = transfer.measure(path, TIMING, order="sign", end=END)
     assert values["gain_error_h_pct"] == pytest.approx(GAIN_ERROR_H, abs=1e-4)
     assert values["gain_error_l_pct"] == pytest.approx(GAIN_ERROR_L, abs=1e-4)
     assert values["offset_uv"] == pytest.approx(OFFSET_UV, abs=0.05)
@@ -98,7 +100,7 @@ def test_sign_order_gives_same_figures(write_record):
 
 def test_first_state_labels_each_dem_state(write_record):
     path = write_record(chopped_record(GAINS, OFFSETS, order="sign", first_state=1))
-    values, found = transfer.measure(path, TIMING, order="sign", first_state=1)
+    values, found = transfer.measure(path, TIMING, order="sign", first_state=1, end=END)
 
     assert found["h", 0].gain == pytest.approx(100.30, abs=1e-4)
     assert found["h", 1].gain == pytest.approx(99.90, abs=1e-4)
@@ -108,7 +110,7 @@ def test_first_state_labels_each_dem_state(write_record):
 
 def test_first_state_left_out_swaps_the_states(write_record):
     path = write_record(chopped_record(GAINS, OFFSETS, order="sign", first_state=1))
-    _, found = transfer.measure(path, TIMING, order="sign")
+    _, found = transfer.measure(path, TIMING, order="sign", end=END)
 
     assert found["h", 0].gain == pytest.approx(99.90, abs=1e-4)
     assert transfer.dem_half_difference_pct(found, "h") == pytest.approx(-0.20, abs=1e-4)
@@ -120,7 +122,7 @@ def test_unknown_first_state_fails():
 
 
 def test_state_errors_and_half_differences(record):
-    _, found = transfer.measure(record, TIMING)
+    _, found = transfer.measure(record, TIMING, end=END)
 
     assert found["h", 1].ripple == pytest.approx(RIPPLE, rel=1e-9)
     assert found["l", 0].ripple == pytest.approx(RIPPLE, rel=1e-9)
@@ -134,7 +136,7 @@ def test_state_errors_and_half_differences(record):
 def test_sign_order_read_as_state_order_fails(write_record):
     path = write_record(chopped_record(GAINS, OFFSETS, order="sign"))
     with pytest.raises(ReadingError, match="equal"):
-        transfer.measure(path, TIMING, order="state")
+        transfer.measure(path, TIMING, order="state", end=END)
 
 
 def test_odd_half_periods_would_read_the_ripple(record):
@@ -158,12 +160,22 @@ def test_record_cut_short_fails(write_record):
     path = write_record({name: values[kept] for name, values in data.items()})
 
     with pytest.raises(WaveformError, match="ends at"):
-        transfer.measure(path, TIMING)
+        transfer.measure(path, TIMING, end=7 * TIMING.segment_length)
+
+
+def test_record_cut_at_a_row_fails(write_record):
+    data = chopped_record(GAINS, OFFSETS)
+    path = write_record(data)
+
+    values, _ = transfer.measure(path, TIMING, end=END)
+    assert values["gain_error_h_pct"] == pytest.approx(GAIN_ERROR_H, abs=1e-6)
+    with pytest.raises(WaveformError, match="before the end of the bench"):
+        transfer.measure(path, TIMING, end=END + 2e-6)
 
 
 def run(root, path, *extra):
     command = [sys.executable, "-m", "measure.transfer", str(path), "--settle", "60e-6", "--periods", "4",
-               "--half-period", "20e-6", "--lead", "1e-6", *extra]
+               "--half-period", "20e-6", "--lead", "1e-6", "--end", f"{END!r}", *extra]
     return subprocess.run(command, cwd=root, capture_output=True, text=True)
 
 
@@ -232,3 +244,11 @@ def test_command_fails_on_damaged_file(root, record, damage):
     assert done.stdout == ""
     assert len(done.stderr.strip().splitlines()) == 1
     assert done.stderr.startswith("measure.transfer: ")
+
+
+def test_command_fails_on_record_cut_at_a_row(root, record):
+    done = run(root, record, "--end", f"{END + 2e-6!r}")
+
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "before the end of the bench" in done.stderr
