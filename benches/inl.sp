@@ -40,6 +40,8 @@ XADCN outn vdd 0 ref track reset fixture_adc
 .options reltol=1e-4
 
 .control
+set wr_singlescale
+set wr_vecnames
 * A failed analysis leaves the last plot current, and its vectors would be
 * read again. Each analysis starts with no plots, and the sums are kept in
 * the const plot.
@@ -85,5 +87,15 @@ else
   echo "# wrong operating point, common mode off by $&common_error V, differential output off by $&output_error V"
 end
 echo "# endpoint slope $&slope"
+
+* Curves for the datasheet. A record needs a plot with a scale, so the last
+* sweep's plot carries them, each with a scale column that is not read.
+setplot dc1
+unset wr_singlescale
+let input_rising   = const.rising_in
+let output_rising  = const.rising
+let input_falling  = const.falling_in
+let output_falling = const.falling
+wrdata inl.dat input_rising output_rising input_falling output_falling
 .endc
 .end

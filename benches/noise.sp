@@ -38,6 +38,8 @@ XADCN outn vdd 0 ref track reset fixture_adc
 .options reltol=1e-4
 
 .control
+set wr_singlescale
+set wr_vecnames
 * The density is read only from the operating point that the circuit is
 * meant to hold, with the outputs at mid-supply and no differential output.
 op
@@ -56,5 +58,12 @@ else
   echo "# wrong operating point, common mode off by $&common_error V, differential output $&output_error V"
 end
 echo "# output density $&output_density nV/rtHz"
+
+* spectrum for the datasheet
+destroy all
+noise v(outp,outn) vsig dec 10 100 1meg
+setplot noise1
+let input_density_nv = inoise_spectrum*1e9
+wrdata noise.dat input_density_nv
 .endc
 .end

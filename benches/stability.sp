@@ -68,6 +68,8 @@ XADCN outn vdd 0 ref track reset fixture_adc
 .options reltol=1e-4
 
 .control
+set wr_singlescale
+set wr_vecnames
 * A failed analysis leaves the last plot current, and its vectors would be
 * read again. Each analysis therefore starts with no plots, and the voltage
 * ratio that the second analysis needs is kept in the const plot.
@@ -115,6 +117,7 @@ foreach select 0 1
   let loop = (kept_tv*ti - 1)/(kept_tv + ti + 2)
   let loop_db = db(loop)
   let loop_deg = 180/pi*cph(loop)
+  wrdata loop_{$range}.dat loop_db loop_deg
   meas ac crossover when loop_db=0 fall=1
   meas ac phase find loop_deg at=crossover
   let pm = 180 + phase
@@ -147,6 +150,7 @@ let ti = current_tap/(1 - current_tap)
 let loop = (kept_tv*ti - 1)/(kept_tv + ti + 2)
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
+wrdata loop_cm.dat loop_db loop_deg
 meas ac crossover when loop_db=0 fall=1
 meas ac phase find loop_deg at=crossover
 let pm = 180 + phase

@@ -247,7 +247,10 @@ unless a row names another run.
      - minor
      - Every reader is given the end time of its bench and fails on a short
        record.
-     - Comes with the next change to the measurement code, not built yet.
+     - pytest: for the transfer, bridge and start-up readers a record cut
+       at a row boundary fails, as a direct call and from the command line.
+       Every post command of signoff/bolmira.toml and signoff/crossings.toml
+       passes the end time of its deck.
    * - W6
      - range_l stays unknown in Icarus until the third CLK edge with EN
        low.

@@ -1,36 +1,47 @@
 # ---------------------------------------------------------------------------
-# bridge_step.py    Plot of the bridge bench's output and input
+# bridge_step.py    Plot of the bridge step and its sampled readings
 # ---------------------------------------------------------------------------
 import argparse
 from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from measure import waveform
+from measure import bridge, chopper, waveform
+from records import run_folder
 
-COLUMNS = ["time", "v(outp)", "v(outn)", "v(inp)", "v(inn)"]
+TIMING = bridge.Timing(half_period=20e-6, halves=8, lead=0.2e-6)
+END    = 844.1875e-6
 
 
 def main() -> None:
     parser = argparse.ArgumentParser(prog="bridge_step")
-    parser.add_argument("records", type=Path, nargs=2, help="bridge.dat of range H, then range L")
+    parser.add_argument("runs", type=Path, help="spec folder of a signoff run")
+    parser.add_argument("--corner", default="tt")
     parser.add_argument("--output", type=Path, default=Path("doc/plots/bridge_step.png"))
     args = parser.parse_args()
 
     figure, axes = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
-    for axis, record, name, gain in zip(axes, args.records, ("H", "L"), (100, 20)):
-        data = waveform.read(record, COLUMNS)
+    for select, (axis, name, gain) in enumerate(zip(axes, ("H", "L"), (100, 20))):
+        folder = run_folder(args.runs, "bridge", f"{args.corner}_range_select_{select}")
+        data = waveform.read(folder / "bridge.dat", bridge.COLUMNS, END)
+        output = data["v(outp)"] - data["v(outn)"]
         time_ms = 1e3 * data["time"]
-        axis.plot(time_ms, data["v(outp)"] - data["v(outn)"], linewidth=0.6, label="output")
-        axis.plot(time_ms, gain * (data["v(inp)"] - data["v(inn)"]), linewidth=0.8,
-                  label=f"{gain} x bridge")
+
+        restarts = bridge.restarts(data, 4, TIMING)[:4]
+        instants = [t for restart in restarts
+                    for t in chopper.instants(restart, TIMING.half_period, TIMING.halves, TIMING.lead)]
+        samples = waveform.sample(data["time"], output, instants)
+
+        axis.plot(time_ms, output, linewidth=0.6, label="output")
+        axis.plot(time_ms, gain * (data["v(inp)"] - data["v(inn)"]), linewidth=0.8, label=f"{gain} x bridge")
+        axis.plot([1e3 * t for t in instants], samples, linestyle="none", marker="o", markersize=3,
+                  color="black", label="ADC samples")
         axis.set_ylabel(f"range {name} (V)")
-        axis.legend(loc="upper left", fontsize=8)
+        axis.legend(loc="upper left", fontsize=7)
+        axis.grid(linewidth=0.3)
+
     axes[-1].set_xlabel("time (ms)")
-    figure.suptitle("Bridge pressure step, whole circuit, extracted gm_core, tt", fontsize=10)
+    figure.suptitle(f"Bridge pressure step, whole circuit, extracted gm_core, {args.corner}", fontsize=10)
     figure.tight_layout()
     figure.savefig(args.output, dpi=80)
 
