@@ -103,11 +103,18 @@ The CONV stages reset to one, so a CONV pulse that is already high when EN is
 released is not taken for a conversion reset. The first restart after enable
 comes from the next rising edge of CONV.
 
-4. Conversion restart timing
-----------------------------
+4. Timing
+---------
 
-The ADC launches CONV on a rising CLK edge, numbered 0 in the table below.
-The restart takes place exactly 3 CLK periods after that edge.
+4.1 Conversion restart
+~~~~~~~~~~~~~~~~~~~~~~
+
+The ADC launches CONV from a CLK rising edge, numbered 0 below, holds it high
+for at least 20 CLK periods and repeats it every 64·n CLK periods. The
+sequencer first sees CONV high on edge 1 and restarts on edge 3. On that edge
+the divider restarts at zero, so chopper phase 0 begins with ``chop`` low,
+the DEM state toggles and the range register loads. The table gives the CLK
+rising edges of one conversion.
 
 .. list-table::
    :header-rows: 1
@@ -115,31 +122,124 @@ The restart takes place exactly 3 CLK periods after that edge.
    * - CLK rising edge
      - Event
    * - 0
-     - CONV rises
+     - CONV rises, launched by the ADC
    * - 1
-     - First synchroniser stage high
+     - CONV and RANGE taken by the first synchroniser stages
    * - 2
-     - Second synchroniser stage high, restart pending
+     - CONV and RANGE in the second stages, restart pending
    * - 3
-     - Counter at zero (chopper phase 0 begins), DEM toggles, range loads
+     - Restart: ``chop`` low, ``dem`` toggles, ``range_l`` loads
    * - 3 + 32·j
-     - End of chopper half-period j, where the ADC samples
+     - ``chop`` changes at the end of chopper half-period j (j = 1, 2, ...)
+   * - 3 + 64·n
+     - Next restart, for a CONV period of 64·n CLK periods
 
-CONV is detected once it is high at one rising CLK edge, and the ADC holds it
-for 20 CLK periods. Because the CONV period is a whole multiple of 64 CLK
-periods, every restart after the first finds the counter already wrapping to
-zero, and the chopper clock keeps its phase.
+Each output changes after its CLK rising edge by the delay of its flip-flop
+and of the clock driver. The ADC therefore takes the sample of half-period j
+on CLK rising edge 3 + 32·j, counted from the edge that launched CONV, or
+shortly before it. A conversion of 64·n CLK periods holds n chopper periods
+and 2n samples. Because the CONV period is a whole multiple of 64 CLK
+periods, every restart after the first one after EN finds the divider already
+wrapping to zero, and the chopper keeps its phase.
 
-5. Enable and range
--------------------
+4.2 CONV launch window
+~~~~~~~~~~~~~~~~~~~~~~
 
-While EN is low, ``chop``, ``dem`` and ``enable`` are low and ``range_l``
-follows the RANGE pin 3 CLK edges behind it. After EN rises, ``enable`` goes
-high on the second CLK edge, and ``range_l`` keeps following RANGE until the
-first synchronised CONV. From then on it changes only at a conversion
-restart, so the gain range never changes within a conversion.
+CONV must change after the hold time of the first synchroniser stage at edge 0
+and before its setup time at edge 1. Over their whole tables of slews, the
+kit's Liberty at its slow corner (1.08 V, 125 °C) gives every flip-flop of the
+standard-cell library at most 0.92 ns of setup and 0.32 ns of hold on its D
+input. The window below is assumed ten times wider, because the clock skew
+between the ADC and the sequencer and the delay of their buffers are not
+characterised here, and the 625 ns CLK period leaves ample room for it. The
+table gives the CONV timing that the datasheet can quote.
 
-6. Simulation with d_cosim
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Max
+     - Unit
+   * - CONV edge after the launching CLK rising edge
+     - 10
+     - 615
+     - ns
+   * - CONV high time
+     - 20
+     -
+     - CLK periods
+   * - CONV period
+     - 64·n
+     -
+     - CLK periods
+
+A CONV edge outside the window is taken one CLK edge early or late. The two
+synchroniser stages resolve it, but the restart moves by one CLK period and
+the conversion comes out one CLK period short or long. With CONV at a phase
+that drifts against CLK, the logic bench shows conversions of 63 and 65 CLK
+periods besides 64 (section 6).
+
+4.3 Enable
+~~~~~~~~~~
+
+EN low clears ``chop``, ``dem`` and ``enable`` at once, without a CLK edge,
+so the amplifier is switched off also with CLK stopped. A restart that is
+pending when EN falls is dropped, and the conversion that EN interrupts is
+void. The table gives the CLK rising edges after EN rises, where edge 1 is
+the first one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CLK rising edge after EN rises
+     - Event
+   * - 1
+     - Release synchroniser, first stage
+   * - 2
+     - ``enable`` high, divider starts at zero with ``chop`` low
+   * - 3
+     - CONV sampled for the first time, earliest launch of the first CONV
+   * - 6
+     - Earliest first restart, DEM state 1
+
+The sequencer takes a CONV rising edge only after it has sampled CONV low.
+A CONV that is high when EN rises, or that is launched before edge 3, gives
+no restart. EN is asynchronous, so an ADC that does not launch EN from a CLK
+rising edge must launch the first CONV one edge later, from edge 4. The
+chopper runs at its own phase from edge 2 until the first restart, and that
+time belongs to no conversion.
+
+The DEM register is 0 while EN is low and toggles at every restart. The first
+conversion after EN therefore has DEM state 1, the second state 0, and so on.
+An ADC that averages DEM pairs starts a new pair with the first conversion
+after EN and pairs no conversion across an EN cycle.
+
+4.4 Range
+~~~~~~~~~
+
+While EN is low, and after EN until the first restart, ``range_l`` follows
+the RANGE pin and takes a new value on the third CLK rising edge after the pin
+changes, so the gain range is right from start-up. From the first restart on,
+``range_l`` changes only at a restart. It then loads the RANGE value that was
+sampled on the same CLK edge as CONV, which is edge 1 for a launched CONV.
+RANGE for a conversion must therefore be set no later than the CONV rising
+edge that starts it, within the window of section 4.2. A RANGE change within
+a conversion takes effect at the next restart, so the gain range never
+changes within a conversion. After EN falls, ``range_l`` follows the pin
+again.
+
+4.5 Reset time
+~~~~~~~~~~~~~~
+
+The RANGE synchroniser and the range register have no reset, so that
+``range_l`` can follow the pin while EN is low. From an unknown state, as at
+power-up, EN must stay low for at least three CLK rising edges with CLK
+running before every output is known. ``chop``, ``dem`` and ``enable`` are
+known as soon as EN falls, and ``range_l`` after the third CLK rising edge.
+After two edges ``range_l`` is still unknown in simulation.
+
+5. Simulation with d_cosim
 --------------------------
 
 The module ``bolmira_sequencer`` wraps the sequencer with one input vector
@@ -172,3 +272,115 @@ CONV, RANGE and EN through adc_bridge models with thresholds at half of
 VDD_LOGIC and 1 ps delays. The d_cosim output delay is 1 ns. Each output
 passes a dac_bridge with 100 ps edges and an ``sg13g2_buf_1`` cell at
 transistor level before the clock driver.
+
+6. Verification
+---------------
+
+The RTL is simulated in Icarus Verilog (``iverilog -g2012``) by two
+testbenches in ``logic/``. The command bench ``logic`` of
+``signoff/bolmira.toml`` runs both through ``logic/run.sh``, which compiles
+the RTL into the run folder, and ``make logic`` does the same in
+``build/logic``. Both run at the typical corner only, because no analog
+corner bears on a logic simulation.
+
+The self-checking testbench ``sequencer_tb`` holds a cycle-based reference
+model written from section 4. It compares every output with the model in the
+middle of every CLK period, and ``chop``, ``dem`` and ``enable`` with zero
+1 ns after every EN fall and again while CLK is stopped. Its stimulus is drawn
+from a fixed seed (plusarg ``+seed``, default 1, or ``LOGIC_SEED`` for
+``logic/run.sh``) over a fixed count of 400 bursts. Each burst starts with an
+EN cycle, a third of them with CLK stopped and EN released either before or
+after CLK starts again. One to eight conversions follow, with a CONV period of
+64, 128, 192 or 256 CLK periods and a random high time of at least 20 CLK
+periods. CONV is either launched from a CLK rising edge inside the window of
+section 4.2 (or by a nonblocking assignment on the edge itself), held at one
+random phase to CLK for the burst, or moved by up to one CLK period at every
+conversion so that its phase drifts. A quarter of the bursts drop EN within
+four CLK periods of the last CONV rising edge, before or just after its
+restart. RANGE toggles at random times, half of them less than four CLK
+periods apart.
+
+The bench counts its checks by kind. A kind that never ran counts as one
+failure, and the total is printed as ``failures``, which signoff reads as
+``logic.failures`` for the row ``logic_bench``. The table gives the checks of
+the run with seed 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - Checked against
+     - Checks
+     - Failed
+   * - ``chop``
+     - Model, period of 64 CLK and phase 0 from every restart
+     - 289,061
+     - 0
+   * - ``dem``
+     - Model, one toggle at every restart and none elsewhere
+     - 289,061
+     - 0
+   * - ``first_dem``
+     - DEM state 1 at the first restart after EN
+     - 388
+     - 0
+   * - ``restart``
+     - ``dem`` toggled and ``chop`` low on edge 3 after a launched CONV
+     - 1,104
+     - 0
+   * - ``range_l``
+     - Model, following the pin and latched at restarts
+     - 289,059
+     - 0
+   * - ``enable``
+     - Model, high from the second CLK edge after EN
+     - 289,061
+     - 0
+   * - ``en_low``
+     - ``chop``, ``dem`` and ``enable`` low with EN low, CLK running or
+       stopped
+     - 1,590
+     - 0
+
+The same run covered 289,061 CLK edges and 1,752 restarts. Of these, 618
+moved the divider (first restarts after EN and restarts of drifting CONV),
+and 39 pending restarts were dropped by EN. Conversions of 63, 64 and 65 CLK
+periods and of the same spread around 128, 192 and 256 were seen. There were
+400 EN cycles, 131 of them with CLK stopped, and 5,621 RANGE changes, of which
+647 were loaded at a restart. At 95,399 CLK edges the range register held a
+value that differed from the synchronised pin. Seeds 2 and 3 also gave no
+failed check.
+
+The reset test ``reset_tb`` holds two sequencers, with RANGE tied to 0 and
+to 1, whose registers start unknown, as does EN. EN falls, CLK runs, and
+after exactly three CLK rising edges the eight output bits are read. The
+number of unknown bits is printed as ``unknown_outputs`` for the row
+``logic_reset``. The outputs after two edges are printed as a comment line,
+and there ``range_l`` is unknown in both sequencers, as section 4.5 states.
+
+The table gives the figures of ``signoff sim signoff/bolmira.toml logic
+--corner tt -j 1``, from the RTL. Both simulations together took 5.7 s of
+CPU time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Row
+     - Limit
+   * - ``logic.failures``
+     - 0
+     - ``logic_bench``
+     - at most 0
+   * - ``logic.unknown_outputs``
+     - 0
+     - ``logic_reset``
+     - at most 0
+
+The planted fault ``tests/faults/restart_on_second_edge.patch`` takes the
+CONV edge from the first synchroniser stage and drops the third, so the
+restart comes on the second CLK rising edge. In signoff's fault check the
+bench then reports 16,729 failed checks, 552 of them in the ``restart``
+kind, and the row ``logic_bench`` fails. Neither testbench simulates the
+synthesised netlist of the sequencer.
