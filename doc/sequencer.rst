@@ -16,10 +16,11 @@ on the same CLK edge. Every conversion therefore starts in chopper phase 0
 and holds whole chopper periods.
 
 EN low clears every register outside the RANGE path asynchronously, and the
-release is synchronised by two flip-flops. The asynchronous assertion switches the
-amplifier off even while CLK is stopped, and the synchronised release keeps
-the counter from leaving reset close to a CLK edge. Every register state is
-legal, so the sequencer starts from any state without a reset.
+release is synchronised by two flip-flops. The asynchronous assertion
+switches the amplifier off even while CLK is stopped, and the synchronised
+release keeps the counter from leaving reset close to a CLK edge. Every
+register state is legal, so the sequencer starts from any state without a
+reset.
 
 2. Ports
 --------
@@ -136,8 +137,9 @@ rising edges of one conversion.
 
 Each output changes after its CLK rising edge by the delay of its flip-flop
 and of the clock driver. The ADC therefore takes the sample of half-period j
-on CLK rising edge 3 + 32·j, counted from the edge that launched CONV, or
-shortly before it. A conversion of 64·n CLK periods holds n chopper periods
+32·j CLK periods after the restart, on CLK rising edge 3 + 32·j counted from
+the edge that launched CONV, where the chopper has not yet switched, or
+before it. A conversion of 64·n CLK periods holds n chopper periods
 and 2n samples. Because the CONV period is a whole multiple of 64 CLK
 periods, every restart after the first one after EN finds the divider already
 wrapping to zero, and the chopper keeps its phase.
@@ -145,14 +147,14 @@ wrapping to zero, and the chopper keeps its phase.
 4.2 CONV launch window
 ~~~~~~~~~~~~~~~~~~~~~~
 
-CONV must change after the hold time of the first synchroniser stage at edge 0
-and before its setup time at edge 1. Over their whole tables of slews, the
-kit's Liberty at its slow corner (1.08 V, 125 °C) gives every flip-flop of the
-standard-cell library at most 0.92 ns of setup and 0.32 ns of hold on its D
-input. The window below is assumed ten times wider, because the clock skew
-between the ADC and the sequencer and the delay of their buffers are not
-characterised here, and the 625 ns CLK period leaves ample room for it. The
-table gives the CONV timing that the datasheet can quote.
+CONV must change after the hold time of the first synchroniser stage at edge
+0 and before its setup time at edge 1. Over their whole tables of slews, the
+kit's Liberty at its slow corner (1.08 V, 125 °C) gives every flip-flop of
+the standard-cell library at most 0.92 ns of setup and 0.32 ns of hold on
+its D input. The window below is assumed at least ten times wider, because
+the clock skew between the ADC and the sequencer and the delay of their
+buffers are not characterised here, and the 625 ns CLK period leaves ample
+room for it. The table gives the CONV timing that the datasheet can quote.
 
 .. list-table::
    :header-rows: 1
