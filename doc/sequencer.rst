@@ -147,8 +147,8 @@ wrapping to zero, and the chopper keeps its phase.
 4.2 CONV launch window
 ~~~~~~~~~~~~~~~~~~~~~~
 
-CONV must change after the hold time of the first synchroniser stage at edge
-0 and before its setup time at edge 1. Over their whole tables of slews, the
+CONV must change after the hold time of the first synchroniser stage at
+edge 0 and before its setup time at edge 1. Over their whole tables of slews, the
 kit's Liberty at its slow corner (1.08 V, 125 °C) gives every flip-flop of
 the standard-cell library at most 0.92 ns of setup and 0.32 ns of hold on
 its D input. The window below is assumed at least ten times wider, because
