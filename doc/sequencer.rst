@@ -350,7 +350,7 @@ and 39 pending restarts were dropped by EN. Conversions of 63, 64 and 65 CLK
 periods and of the same spread around 128, 192 and 256 were seen. There were
 400 EN cycles, 131 of them with CLK stopped, and 5,621 RANGE changes, of which
 647 were loaded at a restart. At 95,399 CLK edges the range register held a
-value that differed from the synchronised pin. Seeds 2 and 3 also gave no
+value that differed from the synchronised pin. Seeds 2 to 5 also gave no
 failed check.
 
 The reset test ``reset_tb`` holds two sequencers, with RANGE tied to 0 and
@@ -361,8 +361,8 @@ number of unknown bits is printed as ``unknown_outputs`` for the row
 and there ``range_l`` is unknown in both sequencers, as section 4.5 states.
 
 The table gives the figures of ``signoff sim signoff/bolmira.toml logic
---corner tt -j 1``, from the RTL. Both simulations together took 5.7 s of
-CPU time.
+--corner tt -j 1``, from the RTL. The run took 7.7 s of user CPU time,
+signoff's own start included.
 
 .. list-table::
    :header-rows: 1
