@@ -27,7 +27,7 @@ export CORE_AREA = 20.16 22.68 120.96 124.74
 
 export PLACE_DENSITY = 0.35
 
-# The platform's tracks miss the cell grid, which slows routing threefold.
+# The platform's tracks are off the cells' pin grid of 0.48 um by 0.42 um.
 export MAKE_TRACKS   = $(DESIGN_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(DESIGN_DIR)/fastroute.tcl
 
@@ -43,5 +43,6 @@ export CTS_BUF_DISTANCE = 100
 # ---------------------------------------------------------------------------
 export OR_SEED = 42
 
-# Decap cells placed as fill after routing break the rules, so fill only.
+# Fill is placed after detailed routing, which never sees it, so decap cells
+# are left out. They carry Metal1 between the rails, and fill cells do not.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
