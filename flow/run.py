@@ -84,13 +84,17 @@ def slack(work: Path, variables: dict[str, str]) -> dict[str, float]:
     if result.returncode != 0:
         raise FlowError(f"slack.tcl failed with status {result.returncode}\n{result.stdout}")
 
-    figures = read_figures(result.stdout)
+    return worst_slacks(read_figures(result.stdout), result.stdout)
+
+
+def worst_slacks(figures: dict[str, float], text: str = "") -> dict[str, float]:
+    """Worst setup and hold slack over the corners, each of which must be given."""
     worst = {}
     for check in ("setup", "hold"):
         names = [f"{check}_slack_{corner}_ns" for corner in CORNERS]
         values = [figures.get(name) for name in names]
         if any(value is None or not math.isfinite(value) for value in values):
-            raise FlowError(f"slack.tcl gave no finite {check} slack at every corner\n{result.stdout}")
+            raise FlowError(f"slack.tcl gave no finite {check} slack at every corner\n{text}")
         worst[f"{check}_slack_ns"] = min(values)
     return worst
 
