@@ -68,8 +68,9 @@ The first review gave twelve findings, R1 to R12.
      - The range register follows the pin while EN is low and until the
        first synchronised CONV.
      - startup in range L from power-up: at every corner the last chopper
-       period reads gain times input in range L. The logic bench is
-       pending.
+       period reads gain times input in range L. logic_bench checks
+       range_l against its reference model at every CLK period, through EN
+       cycles and with both pin values: no failed check.
    * - R7
      - Conversions of 62.5 chopper periods leave the ripple in the reading.
      - serious
@@ -234,14 +235,19 @@ unless a row names another run.
      - The datasheet specifies CONV as launched from a CLK rising edge, the
        restart on the third CLK rising edge after it and the sampling
        instants counted from the restart.
-     - Comes with the logic bench and the datasheet, which are not built
-       yet (pending rows logic_bench and fault-logic).
+     - logic_bench with CONV launched from CLK, at a fixed random phase and
+       drifting, seed 1: no failed check of the restart on the third CLK
+       rising edge or of one DEM toggle per CONV, over 1,752 restarts. The
+       datasheet's timing section gives the CONV window and the sampling
+       instants. The planted fault (restart on the second edge) is caught.
    * - W4
      - The DEM sequence breaks across an EN cycle.
      - minor
      - The datasheet gives the DEM state of the first conversion after EN
        and declares void the conversion that EN interrupts.
-     - Comes with the logic bench and the datasheet, not built yet.
+     - logic_bench checks DEM state 1 at the first restart after each of
+       400 EN cycles (388 checks, no failure). The datasheet states that
+       state and the void conversion.
    * - W5
      - The start-up reader accepts a record cut at a row boundary.
      - minor
@@ -257,8 +263,8 @@ unless a row names another run.
      - serious
      - The datasheet states that EN must stay low for at least three CLK
        rising edges with CLK running.
-     - Comes with the Icarus reset test, not built yet (pending row
-       logic_reset).
+     - logic_reset: no unknown output bit after exactly three CLK rising
+       edges with EN low, with range_l still unknown after two.
    * - W7
      - Pairs A and B cannot share one N-well, because each pair's bulk is
        its own tail.
@@ -312,7 +318,8 @@ unless a row names another run.
      - range_l needs three CLK edges, not two, before it is known.
      - serious
      - W6 states three edges.
-     - Comes with the Icarus reset test, not built yet.
+     - logic_reset reads the outputs at exactly three edges: no unknown
+       bit.
    * - V5
      - Crossing rows kept in CI with mismatch samples would break the
        budget.

@@ -119,9 +119,10 @@ The project needs the sign-off command `signoff`, which is installed on the
 machine and is the project's sign-off. Only its last line SIGNOFF PASS means
 signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list in signoff/pending, and CI prints that list. The project also uses
-ngspice 45 with d_cosim, Verilator, the IHP SG13G2 kit under $PDK_ROOT with
-its KLayout PCells, GNU make and Python 3 with numpy, scipy, pytest,
-matplotlib and the klayout module.
+ngspice 45 with d_cosim, Verilator, Icarus Verilog, the IHP SG13G2 kit under
+$PDK_ROOT with its KLayout PCells and standard cells, OpenROAD-flow-scripts
+under $FLOW_HOME with Yosys and OpenROAD, GNU make and Python 3 with numpy,
+scipy, pytest, matplotlib and the klayout module.
 
 ## 4. Use
 
@@ -144,7 +145,11 @@ gm_core, kind analog) and crossings.toml (the rows kept from the crossings).
 at the typical corner, which takes hours and is not part of sign-off.
 `make nodesets` regenerates the operating-point guesses of the DC and ac
 benches after a change to a block. `make layout` writes the GDS of gm_core
-into build/layout/, and `make layout-plot` redraws its picture.
+into build/layout/, and `make layout-plot` redraws its picture. `make logic`
+runs the sequencer's self-checking testbench and reset test in Icarus, and
+`make flow` takes the sequencer through the kit's stock OpenROAD flow into
+build/flow/ (`make flow-plot` redraws its picture). `make plots` redraws the
+datasheet's curves from the run folders of a sign-off run.
 
 ## 5. Contents
 
@@ -155,9 +160,12 @@ The repository holds the following parts.
 | spice/ | Leaf blocks, the analog top and the simulation top |
 | layout/ | Layout script of gm_core |
 | rtl/ | Sequencer and its d_cosim wrapper |
+| logic/ | Sequencer testbench, reset test and their script |
+| flow/ | Stock-flow configuration, constraints and script of the sequencer |
+| model/ | Python model of gain error and noise |
 | benches/ | One ngspice deck for each bench of the specification |
 | measure/ | Python that turns saved waveforms into readings |
 | gmid/ | gm/ID tables of the hv devices and their generator |
 | signoff/ | Sign-off configurations, locked limits and pending list |
 | tests/ | pytest suite, its cases and the planted faults |
-| doc/ | Design review, design notes and sequencer datasheet |
+| doc/ | Datasheet, design review, design notes and sequencer description |
