@@ -10,7 +10,6 @@
 .include $SIGNOFF_NETLIST
 .include $STANDARD_CELLS
 
-.include spice/cfia.spice
 .include benches/fixture.spice
 
 .param range_select = 0
@@ -33,11 +32,13 @@
 * ---------------------------------------------------------------------------
 * Supplies and bias
 * ---------------------------------------------------------------------------
-Vdd     vdd_source  0     {vdd}
-Rdd     vdd_source  vdd   1
-Cdecap  vdd         0     1n
+* A 1 Ohm supply with 1 nF of decoupling stopped the transient of a
+* mismatch sample with "timestep too small" at the supply node 44 ns after
+* a range edge, so the supply is ideal.
+Vdd     vdd         0     {vdd}
 Vlogic  vdd_logic   0     {vdd_logic}
 Ibias   vdd         ibias {2u*bias_scale}
+Cbias   ibias       0     1p
 
 * ---------------------------------------------------------------------------
 * Chopper, DEM and range, as the sequencer drives them
@@ -145,7 +146,12 @@ Itap_n      0        fbn      dc 0 ac 0
 * ADC load
 * ---------------------------------------------------------------------------
 Bref    ref     0 v = v(vdd)/2
-Vtrack  track   0 pulse(0 1 {half/2} 2n 2n {half/2-0.1u} {half})
+* The sampling capacitor tracks in the static analyses, because with both
+* of its switches open its plate has no DC path, and the operating points
+* of mismatch samples then needed gmin stepping or failed. In the transient
+* it tracks in the second half of each half-period, as in the transfer
+* bench, and also for the first 10 us, which is settling time.
+Vtrack  track   0 pulse(1 0 {half-0.1u} 2n 2n {half/2+0.1u} {half})
 Vreset  reset   0 pulse(0 1 0.1u     2n 2n {half/2-0.2u} {half})
 XADCP outp vdd 0 ref track reset fixture_adc
 XADCN outn vdd 0 ref track reset fixture_adc

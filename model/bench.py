@@ -80,13 +80,13 @@ def parameter_lines(sample: parameters.Sample, ranges: dict[str, equations.Range
             f"delta_pct {100 * (balance_a / balance_b - 1):+.5f}"]
 
     text.append("# range  gm_a_us     gm_b_us     delta_pct  loop_gain   divider_ratio  "
-                "ripple_mv  residual_uv  noise_nv  crossover_khz")
+                "ripple_mv  chopped_offset_uv  noise_nv  crossover_khz")
     for name in RANGES:
         p = ranges[name]
-        residual = 1e6 * parameters.residual_output(sample, name) / equations.NOMINAL_GAIN[name]
+        offset = 1e6 * p.ripple / equations.NOMINAL_GAIN[name]
         text.append(f"# {name:<5}  {1e6 * p.gm_a:<10.5f}  {1e6 * p.gm_b:<10.5f}  "
                     f"{100 * (p.gm_a / p.gm_b - 1):<+9.5f}  {p.loop_gain:<10.1f}  "
-                    f"{p.divider_ratio:<13.7f}  {1e3 * p.ripple:<+9.4f}  {residual:<+11.3f}  "
+                    f"{p.divider_ratio:<13.7f}  {1e3 * p.ripple:<+9.4f}  {offset:<+17.2f}  "
                     f"{1e9 * p.noise_density:<8.3f}  {1e-3 * p.crossover:.1f}")
 
     capacitance = parameters.gate_capacitance(sample)

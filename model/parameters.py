@@ -21,8 +21,10 @@ SWEEP_POINTS = 61
 COMMON_TOLERANCE = 0.05
 OUTPUT_TOLERANCE = 0.25
 
-# The held loop must reproduce the closed loop at zero input.
-FOLD_CURRENT_TOLERANCE   = 1e-9
+# The held loop must reproduce the closed loop at zero input. The hold
+# values come from an operating point solved at reltol = 1e-4, which leaves
+# about 1 nA at the folding nodes of a mismatch sample.
+FOLD_CURRENT_TOLERANCE   = 20e-9
 OUTPUT_CURRENT_TOLERANCE = 1e-6
 
 # A different mismatch sample would move the output by tens of mV.
@@ -34,17 +36,24 @@ QUADRATURE_TOLERANCE = 0.01
 
 @dataclass(frozen=True)
 class Sweep:
+    """Differential current of the folding nodes against a swept source.
+
+    The swept source moves the input or the feedback gates away from the
+    closed-loop operating point, and voltage is the differential voltage
+    that the pair's gates then see, offsets of the sample included.
+    """
+    sweep:   np.ndarray
     voltage: np.ndarray
     current: np.ndarray
 
-    def nearest(self, voltage: float) -> int:
-        index = int(np.argmin(np.abs(self.voltage - voltage)))
-        if abs(self.voltage[index] - voltage) > SWEEP_STEP / 2:
-            raise ModelError(f"the sweep has no point near {voltage:g} V")
+    def nearest(self, value: float) -> int:
+        index = int(np.argmin(np.abs(self.sweep - value)))
+        if abs(self.sweep[index] - value) > SWEEP_STEP / 2:
+            raise ModelError(f"the sweep has no point near {value:g} V")
         return index
 
     def chord(self, amplitude: float) -> float:
-        """Slope between the points at +amplitude and -amplitude, as measured."""
+        """Slope between the points swept to +amplitude and -amplitude, as measured."""
         plus, minus = self.nearest(amplitude), self.nearest(-amplitude)
         if plus == minus:
             raise ModelError(f"the sweep has one point for +-{amplitude:g} V")
@@ -100,7 +109,7 @@ def sweep(path: Path) -> Sweep:
     if np.any(np.diff(table[:, 1]) <= 0):
         raise ModelError(f"{path}: the swept voltage does not rise")
 
-    return Sweep(voltage=table[:, 1], current=table[:, 2] - table[:, 3])
+    return Sweep(sweep=table[:, 0], voltage=table[:, 1], current=table[:, 2] - table[:, 3])
 
 
 def read(folder: Path, log: str) -> Sample:
@@ -175,13 +184,6 @@ def ripple(sample: Sample, name: str) -> float:
     phase_0 = value(sample, f"outp_{name}_0") - value(sample, f"outn_{name}_0")
     phase_1 = value(sample, f"outp_{name}_1") - value(sample, f"outn_{name}_1")
     return (phase_0 - phase_1) / 2
-
-
-def residual_output(sample: Sample, name: str) -> float:
-    """Mean differential output of both chopper phases, which chopping leaves."""
-    phase_0 = value(sample, f"outp_{name}_0") - value(sample, f"outn_{name}_0")
-    phase_1 = value(sample, f"outp_{name}_1") - value(sample, f"outn_{name}_1")
-    return (phase_0 + phase_1) / 2
 
 
 def ranges(sample: Sample) -> dict[str, Range]:
