@@ -374,3 +374,50 @@ the operating-point check.
 The runs took 26.8 CPU-minutes for the eight transfer runs (191 s to 215 s of
 analysis each), about 15 for start-up, 13 for recovery and supply together,
 and under 3 for stability and noise together.
+
+20. Operating points of the model deck in mismatch samples
+----------------------------------------------------------
+
+The model deck first held the ADC sampling capacitor with both of its
+switches open in the static analyses, as the transfer bench does at time
+zero. Without mismatch every operating point converged directly, but in the
+three mismatch samples at tt most of them needed gmin stepping or a
+transient operating point, and in sample 2 the operating point of range L
+failed with "Transient op failed, timestep too small". The plate between
+the two open switches has no DC path apart from their leakage. The
+capacitor now tracks the output in the static analyses, and the same
+sample ran every static analysis without gmin stepping in 26 s.
+
+21. Opened loop of the model deck
+---------------------------------
+
+The model deck measures the pairs with the loop opened inside the deck.
+With the feedback gates, the folding nodes and the outputs held at their
+closed-loop values, the operating point fell back to a transient one, and
+the X nodes settled 60 mV to 130 mV away from their closed-loop values.
+Once the loop is open, the X nodes see only the balance of the cascode
+currents. The hold values were also passed through ``echo``, which prints
+six digits. The X nodes are now held as well, the hold values are set from
+the saved vectors at full precision, and the operating point of the opened
+loop converges directly, with less than 2 nA in the hold sources at zero
+input.
+
+The divider ratio was first read from closed-loop operating points at
+±full scale. Started from the guesses of zero input, the first of them fell
+back to a transient operating point in both ranges. The ratio is now read in
+an ac analysis of the opened loop with the outputs driven and the taps
+unloaded, which gives 100.00052 against 100.00100 from the chord of the two
+operating points, a difference of 0.0005 %.
+
+22. Transient of the model deck stopping at edges
+-------------------------------------------------
+
+The model deck drives the chopper, DEM and range from timed sources through
+the kit's buffers. At reltol = 1e-3 its transient stopped with "timestep too
+small" at the first DEM edge (80 us), where the chopper toggles too, at tt
+without mismatch. At 5e-4 that run passed, but mismatch sample 1 at tt
+stopped 44 ns after the range edge at 320 us, at the supply node, with a
+1 Ohm supply and 1 nF of decoupling. With an ideal supply the same sample
+passed at 5e-4 and stopped at 240 us at the IBIAS pin at 1e-3. The deck now
+has an ideal supply, 1 pF at IBIAS as the transfer bench has, and runs its
+transient at reltol = 5e-4.

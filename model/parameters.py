@@ -17,8 +17,9 @@ SWEEP_STEP   = 2.5e-3
 SWEEP_POINTS = 61
 
 # Operating-point check. At zero input the differential output is the
-# chopper ripple of the sample, up to 170 mV at 3 sigma in range H.
-COMMON_TOLERANCE = 0.05
+# chopper ripple of the sample, up to 170 mV at 3 sigma in range H, and the
+# common mode carries the offset of cm_loop, 57 mV in sample 2 at slow.
+COMMON_TOLERANCE = 0.15
 OUTPUT_TOLERANCE = 0.25
 
 # The held loop must reproduce the closed loop at zero input. The hold
