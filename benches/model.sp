@@ -179,8 +179,8 @@ foreach select 0 1
   * -----------------------------------------------------------------------
   * The ripple cancels over whole chopper periods in either DEM state, so
   * it is read in state 0 alone, and the loop gain of state 1 follows from
-  * that of state 0 and the pair transconductances. Each change of state
-  * costs an operating point, and those of DEM state 1 needed gmin stepping.
+  * that of state 0 and the pair transconductances. That saves two
+  * operating points and two ac analyses a range.
   foreach phase 1 0
     alterparam range_select = $select
     alterparam dem_state = 0
