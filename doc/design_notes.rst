@@ -399,8 +399,8 @@ Once the loop is open, the X nodes see only the balance of the cascode
 currents. The hold values were also passed through ``echo``, which prints
 six digits. The X nodes are now held as well, the hold values are set from
 the saved vectors at full precision, and the operating point of the opened
-loop converges directly, with less than 2 nA in the hold sources at zero
-input.
+loop converges directly, with less than 1 pA in the hold sources at zero
+input in the mismatch samples at tt and slow.
 
 The divider ratio was first read from closed-loop operating points at
 ±full scale. Started from the guesses of zero input, the first of them fell

@@ -22,10 +22,9 @@ SWEEP_POINTS = 61
 COMMON_TOLERANCE = 0.15
 OUTPUT_TOLERANCE = 0.25
 
-# The held loop must reproduce the closed loop at zero input. The hold
-# values come from an operating point solved at reltol = 1e-4, which leaves
-# about 1 nA at the folding nodes of a mismatch sample.
-FOLD_CURRENT_TOLERANCE   = 20e-9
+# The held loop must reproduce the closed loop at zero input, where the
+# hold sources carry below 1 pA.
+FOLD_CURRENT_TOLERANCE   = 1e-9
 OUTPUT_CURRENT_TOLERANCE = 1e-6
 
 # A different mismatch sample would move the output by tens of mV.

@@ -316,7 +316,7 @@ def test_gate_capacitance_and_resistance(tmp_path):
 @pytest.mark.parametrize("changes, message", [
     ({"outp_h_0": 1.95, "outn_h_0": 1.85}, "wrong operating point in range H, chopper phase 0"),
     ({"outp_l_1": 1.80, "outn_l_1": 1.50}, "wrong operating point in range L, chopper phase 1"),
-    ({"open_fold_current_l": 30e-9}, "held loop of range L"),
+    ({"open_fold_current_l": 2e-9}, "held loop of range L"),
     ({"open_output_current_h": -2e-6}, "held loop of range H"),
     ({"loop_quadrature_h": 2e7}, "not flat"),
     ({"transient_initial_output": 0.05}, "same sample"),
