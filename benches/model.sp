@@ -37,7 +37,10 @@
 * a range edge, so the supply is ideal.
 Vdd     vdd         0     {vdd}
 Vlogic  vdd_logic   0     {vdd_logic}
-Ibias   vdd         ibias {2u*bias_scale}
+* An ideal bias current stopped the transient of one mismatch sample with
+* "timestep too small" at the IBIAS pin, so the pin is fed by the bias
+* source of a PMOS mirror, as in the transfer bench.
+Bbias   vdd         ibias i = 2u*bias_scale*0.5*(1 + tanh((v(vdd, ibias) - 0.1)/0.03))
 Cbias   ibias       0     1p
 
 * ---------------------------------------------------------------------------
@@ -326,8 +329,9 @@ alterparam chop_state = 0
 reset
 destroy all
 * At reltol = 1e-3 the run stopped with "timestep too small" at the first
-* DEM edge, where the chopper toggles too.
-option method=gear reltol=5e-4 trtol=30 abstol=1e-10 vntol=1e-5
+* DEM edge, where the chopper toggles too. At 5e-4 some mismatch samples
+* stopped at the IBIAS pin some 50 ns after a chopper, DEM or range edge.
+option method=gear reltol=2e-4 trtol=30 abstol=1e-10 vntol=1e-5
 save outp outn inp inn
 tran 2u $&stop_time
 wrdata model_transfer.dat v(outp) v(outn) v(inp) v(inn)

@@ -110,24 +110,334 @@ pins.
 4. Electrical characteristics
 -----------------------------
 
-@@ table from the CI run
+Every figure below comes from the sign-off run of CI on revision @REV@
+(``signoff run signoff/bolmira.toml``). The source column says which
+netlist made it. Extracted means that gm_core is simulated from its drawn
+and extracted layout, while the other blocks are schematics with estimated
+wire loads. Model means the Python model of section 7 of the architecture,
+fed by block simulations of the same mismatch sample. Each figure is the
+worst over the corners tt (3.3 V, 27 °C), slow (ss, 3.0 V, −20 °C, wcs
+passives) and fast (ff, 3.6 V, 85 °C, bcs passives), with the corner that
+gives it. Figures over mismatch are the worst of mean ± 3σ of 10 samples
+unless the conditions say otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Range H
+     - Range L
+     - Limit
+     - Source
+   * - Gain
+     - Nominal
+     - 100
+     - 20
+     -
+     - Design
+   * - Input range
+     - Differential
+     - ±15 mV
+     - ±75 mV
+     -
+     - Design
+   * - Gain error after DEM
+     - Mean of both DEM states, ±full scale, mismatch
+     - −0.132 % (fast)
+     - −0.058 % (fast)
+     - ±0.25 %
+     - Extracted
+   * - Gain error, mean and σ of 10 samples
+     - Worst corner
+     - −0.058 %, 0.025 % (fast)
+     - −0.007 %, 0.017 % (fast)
+     -
+     - Extracted
+   * - Gain error of the model
+     - Long DEM-averaged records, 3 samples
+     - @MODEL_H@
+     - @MODEL_L@
+     - ±0.25 %
+     - Model
+   * - Model against transistors
+     - Same sample, absolute difference
+     - @AGREE@
+     - @AGREE@
+     - 0.05 %
+     - Model and extracted
+   * - Pressure step error
+     - Whole circuit with the sequencer, DEM pair after the step
+     - −0.048 % (fast)
+     - −0.0087 % (fast)
+     - ±0.25 %
+     - Extracted
+   * - Gain error with the 3σ offset ripple
+     - 3.0 V, slow
+     - +0.012 %
+     - +0.035 %
+     - ±0.25 %
+     - Extracted
+   * - Input offset after chopping
+     - DEM-averaged, mismatch
+     - 16.3 µV (tt)
+     -
+     - ±40 µV
+     - Extracted
+   * - INL
+     - Endpoint line, ppm of the 3 V output span
+     - 1.7 ppm (fast)
+     -
+     - 500 ppm
+     - Extracted
+   * - Input noise density
+     - 25 kHz, .noise with the choppers held, bridge included
+     - 35.0 nV/√Hz (fast)
+     -
+     - 40 nV/√Hz
+     - Extracted
+   * - Phase margin
+     - ADC load of 3 pF a side
+     - 85.2° (fast)
+     - 65.1° (fast)
+     - 50°
+     - Extracted
+   * - Phase margin of the common-mode loop
+     - ADC load
+     - 55.7° (fast)
+     -
+     - 50°
+     - Extracted
+   * - Start-up time
+     - From a 10 µs supply ramp, half of full scale
+     - 11.2 µs (fast)
+     - 11.8 µs (tt)
+     - 20 µs
+     - Extracted
+   * - Recovery from both outputs at VDD
+     - Release, range H
+     - 5.7 µs (slow)
+     -
+     - 20 µs
+     - Extracted
+   * - Supply current
+     - 3.3 V, 27 °C
+     - 168.4 µA
+     -
+     - 300 µA
+     - Extracted
+   * - Power-down current
+     - EN low after operation, mean over 100 µs
+     - 4.4 nA (fast)
+     -
+     - 1 µA
+     - Extracted
+   * - Input bias current
+     - Chopping, mean of INP and INN
+     - 0.020 nA (tt)
+     -
+     - 1 nA
+     - Extracted
+   * - Differential input impedance
+     - Chopping at 25 kHz
+     - 21.1 MOhm (fast)
+     -
+     - 10 MOhm min
+     - Extracted
+   * - Supply rejection at DC
+     - Chopping, input-referred, 3 samples at tt
+     - 136 dB (tt)
+     -
+     - 80 dB min
+     - Extracted
+   * - Gain change over input common mode
+     - 1.2 V to 1.7 V at 3.3 V
+     - 0.039 % (tt)
+     -
+     - 0.05 % (stretch)
+     - Extracted
+   * - Gain drift
+     - −20 °C to 85 °C
+     - 4.2 ppm/°C (fast)
+     -
+     - 10 ppm/°C (stretch)
+     - Extracted
+
+The input bias current, the input impedance, the supply rejection, the
+power-down current, the recovery and the gain error with the offset ripple
+are the project's own rows, with the limits that this table gives. The
+supply rejection of a circuit without mismatch is not finite, so it is read
+on mismatch samples. A conversion at full scale in range H holds the input
+at the pins 0.02 % below the bridge's open-circuit voltage, because of the
+input impedance, and the gain error rows are read against the voltage at the
+pins.
 
 5. Timing
 ---------
 
-@@ timing table
+All timing counts CLK rising edges. The ADC launches CONV from a CLK rising
+edge (edge 0), the sequencer sees it on edge 1, and on edge 3 it restarts the
+chopper in phase 0, toggles the DEM state and latches RANGE (the restart).
+The ADC samples the output at the end of every chopper half-period counted
+from the restart, that is 32·j CLK periods after it, before the chopper edge
+of that instant. The sign-off benches take each sample 0.2 µs before the
+chopper edge. The table gives the timing that the ADC and the system must
+meet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Max
+     - Unit
+   * - CLK frequency
+     - 1.6
+     - 1.6
+     - MHz
+   * - CONV rising edge after the launching CLK rising edge
+     - 10
+     - 615
+     - ns
+   * - CONV high time
+     - 20
+     -
+     - CLK periods
+   * - CONV period
+     - 64·n
+     -
+     - CLK periods, n a whole number
+   * - Restart after the launching CLK rising edge
+     - 3
+     - 3
+     - CLK rising edges
+   * - Sample j after the restart (end of half-period j)
+     - 32·j
+     - 32·j
+     - CLK periods
+   * - RANGE set before the CONV rising edge of its conversion
+     - 0
+     -
+     - ns
+   * - EN low from an unknown state, CLK running (reset time)
+     - 3
+     -
+     - CLK rising edges
+   * - First CONV after EN rises, launched from CLK
+     - 3
+     -
+     - CLK rising edges after EN
+
+A CONV edge outside its window is taken one CLK edge early or late, and that
+conversion then holds one CLK period more or less. An ADC that times its
+samples from its own CONV instead of the restart then samples up to one CLK
+period away from the chopper edges and reads a wrong gain, so CONV must be
+launched from CLK.
+
+EN low clears the chopper clock, the DEM state and the enable at once, also
+with CLK stopped, and every current of the amplifier is turned off. While EN
+is low and until the first restart after EN, the range register follows the
+RANGE pin, so the gain range is right from start-up. The conversion that EN
+interrupts is void. The first conversion after EN has DEM state 1, the
+second state 0, and so on, so an ADC that averages DEM pairs starts a new
+pair with the first conversion after EN. Where EN is not launched from a CLK
+rising edge, the first CONV must be launched from edge 4 or later. The RANGE
+synchroniser and the range register have no reset, because the range
+register must follow the pin while EN is low. From power-up, EN must therefore
+stay low for three CLK rising edges with CLK running before every output of
+the sequencer is known.
 
 6. Typical curves
 -----------------
 
-@@ plots
+The curves come from the run folders of the same CI run at the typical
+corner, with gm_core extracted, and ``make plots`` draws them with the
+generators in doc/plots/.
+
+.. figure:: plots/transfer_inl.png
+
+   Range H transfer and INL against the endpoint line, DC, mean of both
+   chopper states (inl bench).
+
+.. figure:: plots/loop_gain.png
+
+   Loop gains of range H, range L and the common-mode loop with the ADC
+   load, chopper and DEM held in state 0 (stability bench).
+
+.. figure:: plots/noise.png
+
+   Input noise density of the amplifier with its choppers held, bridge
+   included, range H (noise bench). The row reads it at the chopping
+   frequency, where the density of the unchopped amplifier stands in for
+   the white noise of the chopped one.
+
+.. figure:: plots/bridge_step.png
+
+   Pressure step through the whole circuit with the sequencer, range H
+   above and range L below, with the ADC samples of the four conversions
+   read (bridge bench).
+
+.. figure:: plots/startup.png
+
+   Start-up from the supply ramp in range L at half of full scale, with the
+   settling time of the start-up row (startup bench).
 
 7. Layout
 ---------
 
-@@ layout
+gm_core, the pairs with their tails and the sixteen transmission gates of
+the choppers and the DEM multiplexer, is drawn by layout/gm_core.py from the
+kit's PCells. The pairs form a cross-quad of four N-well islands, A and B on
+the diagonals, each island holding half of both devices of its pair with
+dummies at the row ends. The table gives the figures of its sign-off
+(``signoff run signoff/gm_core.toml`` in the same CI run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Area
+     - 15,619 µm²
+   * - Extracted wiring capacitance
+     - 618 fF
+   * - DRC
+     - no error
+   * - LVS
+     - match
+   * - Δ = Gm_A/Gm_B − 1 at balance, mean ± 3σ of 10 samples
+     - −0.52 % to +0.56 % (slow), limit ±1.7 %
+
+.. figure:: plots/gm_core_layout.png
+
+   gm_core layout.
+
+The sequencer goes through the kit's stock OpenROAD flow on
+ihp-sg13g2 (``make flow``) to a routed block of 57 standard cells on a die of
+141 µm by 147 µm. At its slow and fast Liberty corners with a 5 % derate the
+worst setup slack is 499.09 ns and the worst hold slack 0.115 ns, and no
+violation is left after detailed routing.
+
+.. figure:: plots/sequencer_layout.png
+
+   Routed sequencer.
 
 8. Verification
 ---------------
 
-@@ verification
+``signoff run`` judges every row of the specification and the project's own
+rows on each configuration in signoff/. In the CI run of @REV@ the amplifier
+configuration ended @VERDICT@, gm_core and the crossings configuration
+SIGNOFF PASS, and the list of open items (signoff/pending) was empty. The
+sequencer's testbench found no failed check against its reference model, and
+the reset test no unknown output after three CLK rising edges. Four planted
+faults were each caught: a wrong output-stage reference width (supply
+current), one range H sense unit of the divider at another length (model
+gain error of range H), a restart on the second CLK edge (logic bench), and
+a tap ring of gm_core tied to the other pair's tail (LVS).
+
+The eight crossings of process, supply, temperature and passives that the
+locked corners leave out were run once on the schematic without mismatch,
+and met every row (design notes, item 19). The conversions of 4096 CLK
+periods that the ADC runs were @LONG@. The noise figure is an estimate from
+.noise, and no periodic noise analysis was run.

@@ -421,3 +421,23 @@ stopped 44 ns after the range edge at 320 us, at the supply node, with a
 passed at 5e-4 and stopped at 240 us at the IBIAS pin at 1e-3. The deck now
 has an ideal supply, 1 pF at IBIAS as the transfer bench has, and runs its
 transient at reltol = 5e-4.
+
+23. Model deck stopping at the IBIAS pin
+----------------------------------------
+
+In the CI run of 2815a7b every model run of the clean circuit ended, but
+under the planted divider fault the transient of mismatch sample 3 at the
+slow corner stopped with "timestep too small" at the IBIAS pin, 52 ns after
+the DEM edge at 480 us. A run that gives no value is no catch, so the fault
+check failed. Run again on its own, the same deck stopped at the same time,
+and passed with reltol = 2e-4, with reltol = 1e-3, or at 5e-4 with the
+PMOS-mirror bias source of the other benches in place of an ideal current
+source, all with the same gain errors within 0.00001 %. With the PMOS-mirror
+source alone, one of the 18 runs of the clean and the faulted circuit at
+three corners (three samples each, as in CI) still stopped at the IBIAS
+pin, sample 3 of the faulted circuit at tt, 44 ns after the range edge at
+320 us. With closed-loop breaks of 1 Ohm in place of 1 mOhm, three of the 18
+stopped there, 44 ns to 52 ns after a chopper, DEM or range edge. The deck
+keeps the PMOS-mirror source and its 1 mOhm breaks, and now runs its
+transient at reltol = 2e-4, which costs about half as much CPU time again.
+All 18 runs then ended, with the same figures as before within 0.0001 %.
