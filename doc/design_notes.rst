@@ -440,4 +440,5 @@ pin, sample 3 of the faulted circuit at tt, 44 ns after the range edge at
 stopped there, 44 ns to 52 ns after a chopper, DEM or range edge. The deck
 keeps the PMOS-mirror source and its 1 mOhm breaks, and now runs its
 transient at reltol = 2e-4, which costs about half as much CPU time again.
-All 18 runs then ended, with the same figures as before within 0.0001 %.
+All 18 runs then ended. The model gain errors were unchanged, and the
+agreement moved by less than 0.0002 %.
