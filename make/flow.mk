@@ -12,4 +12,4 @@ flow:
 # The picture is committed, so this is run by hand after a change.
 flow-plot:
 	test -f $(FLOW_GDS) || $(MAKE) --no-print-directory flow
-	$(PYTHON) doc/plots/sequencer_layout.py $(FLOW_GDS) --output doc/plots/sequencer_layout.png
+	$(PYTHON) doc/plots/layout_picture.py $(FLOW_GDS) --output doc/plots/sequencer_layout.png --size 700 730

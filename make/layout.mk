@@ -15,4 +15,4 @@ $(LAYOUT_GDS): layout/gm_core.py make/layout.mk
 
 # The picture is committed, so this is run by hand after a change.
 layout-plot: $(LAYOUT_GDS)
-	$(PYTHON) doc/plots/gm_core_layout.py $(LAYOUT_GDS) --output doc/plots/gm_core_layout.png
+	$(PYTHON) doc/plots/layout_picture.py $(LAYOUT_GDS) --output doc/plots/gm_core_layout.png --size 900 1200

@@ -1,24 +1,18 @@
 # ---------------------------------------------------------------------------
 # bridge_step.py    Plot of the bridge step and its sampled readings
 # ---------------------------------------------------------------------------
-import argparse
-from pathlib import Path
 
 import matplotlib.pyplot as plt
 
 from measure import bridge, chopper, waveform
-from records import run_folder
+from records import arguments, run_folder
 
 TIMING = bridge.Timing(half_period=20e-6, halves=8, lead=0.2e-6)
 END    = 844.1875e-6
 
 
 def main() -> None:
-    parser = argparse.ArgumentParser(prog="bridge_step")
-    parser.add_argument("runs", type=Path, help="spec folder of a signoff run")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--output", type=Path, default=Path("doc/plots/bridge_step.png"))
-    args = parser.parse_args()
+    args = arguments("bridge_step").parse_args()
 
     figure, axes = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
     for select, (axis, name, gain) in enumerate(zip(axes, ("H", "L"), (100, 20))):

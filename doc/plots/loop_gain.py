@@ -1,22 +1,16 @@
 # ---------------------------------------------------------------------------
 # loop_gain.py    Plot of the loop gains of both ranges
 # ---------------------------------------------------------------------------
-import argparse
-from pathlib import Path
 
 import matplotlib.pyplot as plt
 
-from records import columns, run_folder
+from records import arguments, columns, run_folder
 
 LOOPS = (("loop_h.dat", "range H"), ("loop_l.dat", "range L"), ("loop_cm.dat", "common mode"))
 
 
 def main() -> None:
-    parser = argparse.ArgumentParser(prog="loop_gain")
-    parser.add_argument("runs", type=Path, help="spec folder of a signoff run")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--output", type=Path, default=Path("doc/plots/loop_gain.png"))
-    args = parser.parse_args()
+    args = arguments("loop_gain").parse_args()
 
     folder = run_folder(args.runs, "stability", args.corner)
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)

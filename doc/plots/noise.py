@@ -1,22 +1,16 @@
 # ---------------------------------------------------------------------------
 # noise.py    Plot of the input noise density, range H
 # ---------------------------------------------------------------------------
-import argparse
-from pathlib import Path
 
 import matplotlib.pyplot as plt
 
-from records import columns, run_folder
+from records import arguments, columns, run_folder
 
 CHOPPING_FREQUENCY = 25e3
 
 
 def main() -> None:
-    parser = argparse.ArgumentParser(prog="noise")
-    parser.add_argument("runs", type=Path, help="spec folder of a signoff run")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--output", type=Path, default=Path("doc/plots/noise.png"))
-    args = parser.parse_args()
+    args = arguments("noise").parse_args()
 
     data = columns(run_folder(args.runs, "noise", args.corner) / "noise.dat")
     figure, axis = plt.subplots(figsize=(6.4, 3.6))

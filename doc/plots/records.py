@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # records.py    Reading bench records for the datasheet plots
 # ---------------------------------------------------------------------------
+import argparse
 from pathlib import Path
 
 import matplotlib
@@ -25,3 +26,12 @@ def run_folder(runs: Path, bench: str, corner: str) -> Path:
     if not folder.is_dir():
         raise FileNotFoundError(f"{folder}: no run of the {bench} bench at {corner}")
     return folder
+
+
+def arguments(name: str) -> argparse.ArgumentParser:
+    """Options of every plot: the run folders, the corner and the picture."""
+    parser = argparse.ArgumentParser(prog=name)
+    parser.add_argument("runs", type=Path, help="spec folder of a signoff run")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--output", type=Path, default=Path(f"doc/plots/{name}.png"))
+    return parser

@@ -1,13 +1,11 @@
 # ---------------------------------------------------------------------------
 # startup.py    Plot of the start-up from the supply ramp
 # ---------------------------------------------------------------------------
-import argparse
-from pathlib import Path
 
 import matplotlib.pyplot as plt
 
 from measure import startup, waveform
-from records import run_folder
+from records import arguments, run_folder
 
 PERIOD = 40e-6
 END    = 240e-6
@@ -16,11 +14,8 @@ GAIN   = 20
 
 
 def main() -> None:
-    parser = argparse.ArgumentParser(prog="startup")
-    parser.add_argument("runs", type=Path, help="spec folder of a signoff run")
-    parser.add_argument("--corner", default="tt")
+    parser = arguments("startup")
     parser.add_argument("--vdd", type=float, default=3.3)
-    parser.add_argument("--output", type=Path, default=Path("doc/plots/startup.png"))
     args = parser.parse_args()
 
     record = run_folder(args.runs, "startup", args.corner) / "startup_l.dat"

@@ -1,23 +1,17 @@
 # ---------------------------------------------------------------------------
 # transfer_inl.py    Plot of the range H transfer and its INL
 # ---------------------------------------------------------------------------
-import argparse
-from pathlib import Path
 
 import matplotlib.pyplot as plt
 import numpy as np
 
-from records import columns, run_folder
+from records import arguments, columns, run_folder
 
 OUTPUT_SPAN = 3.0
 
 
 def main() -> None:
-    parser = argparse.ArgumentParser(prog="transfer_inl")
-    parser.add_argument("runs", type=Path, help="spec folder of a signoff run")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--output", type=Path, default=Path("doc/plots/transfer_inl.png"))
-    args = parser.parse_args()
+    args = arguments("transfer_inl").parse_args()
 
     data = columns(run_folder(args.runs, "inl", args.corner) / "inl.dat")
     vin = np.concatenate((data["input_falling"], data["input_rising"]))

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# sequencer_layout.py    Picture of the routed sequencer
+# layout_picture.py    Picture of a GDS layout
 # ---------------------------------------------------------------------------
 import argparse
 import os
@@ -8,13 +8,13 @@ from pathlib import Path
 import klayout.lay as lay
 
 LAYER_PROPERTIES = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
-ROUTED_GDS       = Path("build/flow/results/ihp-sg13g2/sequencer/base/6_final.gds")
 
 
 def main() -> None:
-    parser = argparse.ArgumentParser(prog="sequencer_layout")
-    parser.add_argument("gds", type=Path, nargs="?", default=ROUTED_GDS)
-    parser.add_argument("--output", type=Path, default=Path("doc/plots/sequencer_layout.png"))
+    parser = argparse.ArgumentParser(prog="layout_picture")
+    parser.add_argument("gds", type=Path)
+    parser.add_argument("--output", type=Path, required=True)
+    parser.add_argument("--size", type=int, nargs=2, default=(900, 1200), metavar=("WIDTH", "HEIGHT"))
     args = parser.parse_args()
 
     view = lay.LayoutView()
@@ -25,7 +25,7 @@ def main() -> None:
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.zoom_fit()
-    view.save_image(str(args.output), 700, 730)
+    view.save_image(str(args.output), *args.size)
 
 
 if __name__ == "__main__":
