@@ -29,9 +29,12 @@ bridge: setup all
 	signoff sim $(CONFIG) bridge --corner tt --samples 0
 
 # Conversions of 4096 CLK periods, as the ADC runs them, at the typical corner.
-# One range takes about three hours, so this is not part of sign-off.
+# Range H takes about 35 minutes of analysis, so this is not part of sign-off.
+# The bench's own reader expects conversions of 256 CLK periods and fails on
+# these, so the status of signoff is not taken. The reader below reads the
+# record instead, and fails on a missing or short one.
 bridge-long: setup all
-	signoff sim $(CONFIG) bridge --corner tt --samples 0 --at conv_clocks=4096 --at range_select=0
+	-signoff sim $(CONFIG) bridge --corner tt --samples 0 --at conv_clocks=4096 --at range_select=0
 	$(PYTHON) -m measure.bridge $(BUILD)/signoff/bolmira.sim.bridge/spec/bridge/*/bridge.dat \
 	    --range-select 0 --half-period 20e-6 --halves 128 --lead 0.2e-6 --baseline 0 --step 2 --end 10444.1875e-6
 
