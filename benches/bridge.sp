@@ -7,10 +7,11 @@
 * the chopper 3 CLK periods after that edge, and the ADC samples at the end
 * of every chopper half-period counted from there. Conversions 0 and 1 are
 * the baseline pair. The step comes at the restart of conversion 2, after
-* the last sample of conversion 1, and conversions 2 and 3 read it. In sign-off a conversion is 256 CLK periods, because one of 4096 takes
-* 2.7 hours at about 540 timepoints a half-period; `make bridge-long` runs
-* the 4096-period conversions. EN rises at 5 us, because the operating point
-* converges reliably only with every current off.
+* the last sample of conversion 1, and conversions 2 and 3 read it. In
+* sign-off a conversion is 256 CLK periods, because a run with conversions of
+* 4096 takes about 35 minutes; `make bridge-long` runs them. EN rises at
+* 5 us, because the operating point converges reliably only with every
+* current off.
 
 .include spice/cfia.spice
 .include spice/bolmira.spice

@@ -110,11 +110,11 @@ pins.
 4. Electrical characteristics
 -----------------------------
 
-Every figure below comes from the sign-off run of CI on revision @REV@
+Every figure below comes from the sign-off run of CI on revision edf5255
 (``signoff run signoff/bolmira.toml``). The source column says which
 netlist made it. Extracted means that gm_core is simulated from its drawn
 and extracted layout, while the other blocks are schematics with estimated
-wire loads. Model means the Python model of section 7 of the architecture,
+wire loads. Model means the Python model in model/,
 fed by block simulations of the same mismatch sample. Each figure is the
 worst over the corners tt (3.3 V, 27 °C), slow (ss, 3.0 V, −20 °C, wcs
 passives) and fast (ff, 3.6 V, 85 °C, bcs passives), with the corner that
@@ -156,14 +156,14 @@ unless the conditions say otherwise.
      - Extracted
    * - Gain error of the model
      - Long DEM-averaged records, 3 samples
-     - @MODEL_H@
-     - @MODEL_L@
+     - −0.064 % (fast)
+     - +0.025 % (slow)
      - ±0.25 %
      - Model
    * - Model against transistors
      - Same sample, absolute difference
-     - @AGREE@
-     - @AGREE@
+     - 0.0045 % (slow), the larger of both ranges
+     -
      - 0.05 %
      - Model and extracted
    * - Pressure step error
@@ -296,7 +296,7 @@ meet.
      - 1.6
      - MHz
    * - CONV rising edge after the launching CLK rising edge
-     - 10
+     - 5
      - 615
      - ns
    * - CONV high time
@@ -426,9 +426,9 @@ violation is left after detailed routing.
 ---------------
 
 ``signoff run`` judges every row of the specification and the project's own
-rows on each configuration in signoff/. In the CI run of @REV@ the amplifier
-configuration ended @VERDICT@, gm_core and the crossings configuration
-SIGNOFF PASS, and the list of open items (signoff/pending) was empty. The
+rows on each configuration in signoff/. In the CI run of edf5255 the
+amplifier, gm_core and the crossings configurations each ended SIGNOFF PASS,
+and the list of open items (signoff/pending) was empty. The
 sequencer's testbench found no failed check against its reference model, and
 the reset test no unknown output after three CLK rising edges. Four planted
 faults were each caught: a wrong output-stage reference width (supply
@@ -439,5 +439,8 @@ a tap ring of gm_core tied to the other pair's tail (LVS).
 The eight crossings of process, supply, temperature and passives that the
 locked corners leave out were run once on the schematic without mismatch,
 and met every row (design notes, item 19). The conversions of 4096 CLK
-periods that the ADC runs were @LONG@. The noise figure is an estimate from
-.noise, and no periodic noise analysis was run.
+periods that the ADC runs were simulated once, outside sign-off, at the
+typical corner in range H, and read a pressure step error of −0.0073 %. The
+noise figure is an estimate from .noise, and no periodic noise analysis was
+run. The mismatch spread was not run at the crossings, and the sequencer's
+synthesised netlist was not simulated.

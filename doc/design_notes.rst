@@ -71,7 +71,9 @@ half-period took about 540 timepoints at 34 ms each. One run with
 conversions of 4096 CLK periods would take 2.7 hours. The bench in sign-off
 uses conversions of 256 CLK periods, which are legal for the ADC and still
 hold whole chopper periods, and ``make bridge-long`` runs the 4096-period
-conversions.
+conversions. With the later solver tolerances, one run of ``make bridge-long`` on
+revision bef620b took 2,013 s of analysis in range H at tt, with 197,291
+timepoints, about 385 a half-period.
 
 7. Steps during start-up
 ------------------------

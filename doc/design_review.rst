@@ -44,8 +44,9 @@ The first review gave twelve findings, R1 to R12.
      - serious
      - Pairs at gm/ID 14, tails of 160 um² at gm/ID 6.
      - transfer at range L full scale over mismatch at the slow corner:
-       range L within -0.041 % to +0.013 % at slow. model_agreement is
-       pending with the model.
+       range L within -0.041 % to +0.013 % at slow. The model takes Gm_A and
+       Gm_B as chords over ±full scale, and model_agreement is at most
+       0.0045 % (slow) over 3 samples a corner in the CI run of edf5255.
    * - R4
      - The divider's distributed capacitance costs up to 33° in range L.
      - serious
@@ -83,7 +84,9 @@ The first review gave twelve findings, R1 to R12.
        and gate loading of each sample.
      - serious
      - The model deck extracts both from the same sample.
-     - model_agreement: pending, the model is not built yet.
+     - model_agreement, 3 samples at each corner in the CI run of edf5255:
+       at most 0.0045 % (slow), against 0.05 %. The deck prints both
+       divider ratios and the gate term of each sample.
    * - R9
      - A bridge bench with an analog 1.6 MHz clock overruns CI.
      - serious
@@ -302,8 +305,11 @@ unless a row names another run.
        0.042 % low.
      - serious
      - The model prints the term only to show it small.
-     - Comes with the model, not built yet (pending rows model_agreement
-       and fault-model).
+     - model_agreement, as R8. The gate term, printed as a comment only, is
+       0.030 % to 0.037 % in range L, and the model without it agrees with the
+       chopped transistor gain within 0.0045 %. The planted fault (one range
+       H sense unit at another length) moves model_gain_error_h to about
+       -1.0 % in all 9 runs.
    * - V3
      - The CI budget did not hold once the model and the extracted core
        were added.
@@ -312,8 +318,9 @@ unless a row names another run.
        (128 CLK periods), and the first restart comes 7 us after EN. A run
        at tt fell from 23,167 to 13,400 timepoints with the gain errors
        unchanged within 0.00002 %. .ci/run prints its wall and user time.
-     - ``time bash .ci/run`` on a clean clone of 3ef3f3f: 15.9 minutes of
-       wall time and 101 CPU-minutes of user time
+     - ``time bash .ci/run`` on a clean clone of edf5255, with the model,
+       logic, flow and input benches and all four faults: 25.9 minutes of
+       wall time and 147.7 CPU-minutes of user time
    * - V4
      - range_l needs three CLK edges, not two, before it is known.
      - serious

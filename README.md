@@ -35,55 +35,81 @@ rtl/sequencer.sv through ngspice's d_cosim with Verilator.
 
 ## 2. Results
 
-The table gives each row of the specification with its worst figure from
-two runs. The extracted column comes from the sign-off run of CI on
-revision 3ef3f3f (`signoff run signoff/bolmira.toml`, SIGNOFF OPEN), in
-which gm_core is simulated from its drawn and extracted layout. The
-schematic column comes from `signoff sim signoff/bolmira.toml ... --schematic`
-of every bench on revision d6338f6, with gm_core as its schematic. Its
-benches differ from those of CI only in a step limit of 200 ns, which was
-later replaced by breakpoints ahead of the sequencer edges (design notes,
-item 16). In both, the other blocks are schematics with estimated wire
-loads, and the corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -20 C) and
-fast (ff, 3.6 V, 85 C). Gain error and offset are over 10 mismatch samples
-a corner, given as the worst of mean ± 3σ.
+The table gives each row of the specification and of the project with its
+worst figure from the sign-off run of CI on revision edf5255
+(`time bash .ci/run` on a clean clone, `signoff run` on each configuration),
+which ended SIGNOFF PASS for all three configurations with an empty pending
+list. gm_core is simulated from its drawn and extracted layout, and the
+other blocks are schematics with estimated wire loads. The corners are tt
+(3.3 V, 27 C), slow (ss, 3.0 V, -20 C, wcs passives) and fast (ff, 3.6 V,
+85 C, bcs passives). Gain error and offset are over 10 mismatch samples a
+corner, given as the worst of mean ± 3σ, and the model rows over 3 samples
+a corner. doc/datasheet.rst gives the same figures by range.
 
-| Row | Limit | Schematic core | Extracted core | Status |
+| Row | Limit | Worst figure | Netlist | Status |
 |---|---|---|---|---|
-| function_tt | ±0.25 % | -0.00771 % at tt H | -0.00741 % at tt H | met |
-| function | ±0.25 % | -0.0486 % at fast H | -0.0479 % at fast H | met |
-| gain_error_h | ±0.25 % | -0.123 % at fast, 3σ | -0.132 % at fast, 3σ | met |
-| gain_error_l | ±0.25 % | -0.065 % at fast, 3σ | -0.058 % at fast, 3σ | met |
-| offset | ±40 µV | 12.51 µV at fast, 3σ | 16.26 µV at tt, 3σ | met |
-| noise_h | 40 nV/√Hz | 35.07 nV/√Hz at fast | 34.99 nV/√Hz at fast | met |
-| supply_current | 300 µA | 168.2 µA at tt | 168.4 µA at tt | met |
-| startup | 20 µs | 11.79 µs at tt | 11.79 µs at tt | met |
-| inl_h | 500 ppm | 1.739 ppm at fast | 1.717 ppm at fast | met |
-| phase_margin_h | 50° | 85.16° at fast | 85.16° at fast | met |
-| phase_margin_l | 50° | 65.2° at fast | 65.14° at fast | met |
-| phase_margin_cm | 50° | 55.86° at fast | 55.66° at fast | met |
-| cm_gain_change (stretch) | 0.05 % | 0.0391 % at tt | 0.0391 % at tt | met (stretch) |
-| gain_drift (stretch) | 10 ppm/°C | 4.282 ppm/°C at fast | 4.232 ppm/°C at fast | met (stretch) |
-| recovery | 20 µs | 5.74 µs at slow | 5.679 µs at slow | met |
-| power_down | 1 µA | 0.00422 µA at fast | 0.00439 µA at fast | met |
-| full_scale_offset_h | ±0.25 % | 0.0116 % at slow | 0.0119 % at slow | met |
-| full_scale_offset_l | ±0.25 % | 0.0352 % at slow | 0.0352 % at slow | met |
-| model, logic and flow rows | | not built | not built | pending |
+| function_tt | ±0.25 % | -0.0074 % at tt, range H | extracted | met |
+| function | ±0.25 % | -0.048 % at fast, range H | extracted | met |
+| gain_error_h | ±0.25 % | -0.132 % at fast, 3σ | extracted | met |
+| gain_error_l | ±0.25 % | -0.058 % at fast, 3σ | extracted | met |
+| offset | ±40 µV | 16.3 µV at tt, 3σ | extracted | met |
+| inl_h | 500 ppm | 1.72 ppm at fast | extracted | met |
+| noise_h | 40 nV/√Hz | 34.99 nV/√Hz at fast | extracted | met |
+| phase_margin_h | 50° | 85.16° at fast | extracted | met |
+| phase_margin_l | 50° | 65.14° at fast | extracted | met |
+| phase_margin_cm | 50° | 55.66° at fast | extracted | met |
+| startup | 20 µs | 11.79 µs at tt | extracted | met |
+| supply_current | 300 µA | 168.4 µA at tt | extracted | met |
+| cm_gain_change (stretch) | 0.05 % | 0.039 % at tt | extracted | met |
+| gain_drift (stretch) | 10 ppm/°C | 4.23 ppm/°C at fast | extracted | met |
+| model_agreement | 0.05 % | 0.0045 % at slow | model and extracted | met |
+| model_gain_error_h | ±0.25 % | -0.064 % at fast | model | met |
+| model_gain_error_l | ±0.25 % | +0.025 % at slow | model | met |
+| logic_bench | 0 | 0 failed checks | RTL | met |
+| logic_reset | 0 | 0 unknown outputs | RTL | met |
+| flow_setup | 0 ns | 499.09 ns | routed layout | met |
+| flow_hold | 0 ns | 0.115 ns | routed layout | met |
+| flow_route | 0 | 0 violations | routed layout | met |
+| recovery | 20 µs | 5.68 µs at slow | extracted | met |
+| power_down | 1 µA | 0.0044 µA at fast | extracted | met |
+| input_bias | 1 nA | 0.020 nA at tt | extracted | met |
+| input_impedance | 10 MOhm min | 21.06 MOhm at fast | extracted | met |
+| psrr | 80 dB min | 136.0 dB at tt | extracted | met |
+| full_scale_offset_h | ±0.25 % | +0.012 % at slow | extracted | met |
+| full_scale_offset_l | ±0.25 % | +0.035 % at slow | extracted | met |
 
-The recovery, power_down and full_scale_offset rows are the project's own.
-Recovery releases the amplifier from both outputs held at VDD, where the
-divider cuts off pair B, and reads the settling time as the start-up row
-does. Power_down reads the VDD current with EN low after a period of
-operation. Full_scale_offset reads the gain at full scale and 3.0 V with
-the chopper ripple of the 3σ total offset of pairs, sinks and sources
-applied as a current between the folding nodes.
+The rows from recovery down are the project's own. Recovery releases the
+amplifier from both outputs held at VDD, where the divider cuts off pair B,
+and reads the settling time as the start-up row does. Power_down reads the
+VDD current with EN low after a period of operation. Input_bias,
+input_impedance and psrr read the input current, the differential input
+impedance and the supply rejection with chopping running (benches/input.sp),
+psrr over 3 mismatch samples at tt, because a circuit without mismatch
+rejects the supply without limit. Full_scale_offset reads the gain at full
+scale and 3.0 V with the chopper ripple of the 3σ total offset of pairs,
+sinks and sources applied as a current between the folding nodes.
+
+The gain rows are mostly systematic at the fast corner. The table gives the
+mean and σ of the 10 transfer samples of each corner, extracted.
+
+| Row | tt mean, σ | slow mean, σ | fast mean, σ |
+|---|---|---|---|
+| gain_error_h | -0.014 %, 0.025 % | -0.013 %, 0.025 % | -0.058 %, 0.025 % |
+| gain_error_l | +0.002 %, 0.017 % | +0.003 %, 0.017 % | -0.007 %, 0.017 % |
+| offset | +0.9 µV, 5.1 µV | +0.7 µV, 5.1 µV | +1.0 µV, 5.0 µV |
+
+The model (model/) computes the gain of each DEM state from Gm_A and Gm_B,
+the loop gain and the divider ratio that one ngspice deck a sample measures
+(benches/model.sp), and averages long records of DEM pairs with the chopper
+ripple and seeded noise. The same deck measures the chopped transistor gain
+of the same sample, and model_agreement is the larger difference of the two
+ranges.
 
 The pairs, tails and switches of gm_core are drawn by layout/gm_core.py
 (doc/plots/gm_core_layout.png), and signoff/gm_core.toml signs off that
-layout alone. The CI run of 3ef3f3f ended SIGNOFF PASS for it, with zero
-DRC errors, an LVS match, the planted layout fault caught by LVS and the
-figures in the table below. Δ = Gm_A/Gm_B − 1 is read at balance on the
-extracted netlist over 10 mismatch samples at each corner.
+layout alone, with zero DRC errors, an LVS match, the planted layout fault
+caught by LVS and the figures below. Δ = Gm_A/Gm_B − 1 is read at balance
+on the extracted netlist over 10 mismatch samples at each corner.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
@@ -91,27 +117,36 @@ extracted netlist over 10 mismatch samples at each corner.
 | Area | 15,619 µm² | | | |
 | Extracted wiring capacitance | 618 fF | | | |
 
+The four planted faults were each caught in the same run: the output-stage
+reference width (supply_current, 629.6 µA), one range H sense unit of the
+divider at another length (model_gain_error_h, all 9 runs near -1.0 %), a
+restart on the second CLK edge (logic_bench, 16,729 failed checks) and a
+tap ring of gm_core tied to the other pair's tail (LVS).
+
 The eight crossings of process, supply, temperature and passives that the
 locked corners leave out were run once on the schematic, without mismatch
 samples, with the configuration signoff/crossings.toml. Their figures are in
 the design notes, under the crossings of the specification's ranges. Every
 figure met its limit, and the one bench that stopped there (recovery at fs,
 3.0 V, 85 C) is kept as a row of that configuration, which CI runs and which
-reads 4.88 µs on the extracted core.
+reads 4.88 µs.
 
-The bridge records of the CI run at the typical corner are plotted in
-doc/plots/bridge_step.png, which doc/plots/bridge_step.py generates from the
-two bridge.dat files (`PYTHONPATH=. python3 doc/plots/bridge_step.py H L`).
-The spikes are the chopper edges and the ADC sampling kicks.
+`make bridge-long`, with conversions of 4096 CLK periods as the ADC runs
+them, was run once on revision bef620b at the typical corner in range H. It
+read a step error of -0.0073 % (-0.0074 % with the conversions of 256 CLK
+periods of sign-off), from 197,291 timepoints in 2,013 s of analysis. Its
+sign-off reader, which expects the shorter conversions, failed on that
+record, and the make target has since been changed to read the record with
+its own reader whatever that status.
 
-Every unmet or unbuilt row is in signoff/pending with its reason. The CI run took 15.9
-minutes of wall time and 101 CPU-minutes of user time on 8 cores, against a
-budget of 200 CPU-minutes. A transfer run took 114 s to 146 s of analysis
-time and 14,147 to 14,868 timepoints, a bridge run 150 s to 170 s and
-14,230 to 15,346. These times vary from run to run with the load on the
-machine.
-The noise figure is an estimate from .noise of the amplifier with its
-choppers held, as ngspice has no periodic noise analysis.
+The CI run took 25.9 minutes of wall time and 147.7 CPU-minutes of user
+time on 8 cores, against a budget of 200 CPU-minutes. A transfer run took
+120 s to 160 s of analysis time, a bridge run 184 s to 208 s, a model run
+93 s to 108 s of ngspice CPU time and an input run 84 s to 99 s. These times
+vary from run to run with the load on the machine. The noise figure is an
+estimate from .noise of the amplifier with its choppers held, as ngspice has
+no periodic noise analysis. The datasheet's curves (doc/plots/) come from the
+run folders of the same CI run and are redrawn by `make plots`.
 
 ## 3. Tools
 
@@ -133,7 +168,7 @@ both ranges, and prints its readings:
     make bridge
 
 The second builds everything, runs the pytest suite of the measurement code
-and then the whole sign-off, and prints the pending list:
+and the model, and then the whole sign-off, and prints the pending list:
 
     make test
 
@@ -142,7 +177,8 @@ prints its wall and user time. `make signoff` runs every configuration in
 signoff/: bolmira.toml (the amplifier, kind models), gm_core.toml (the drawn
 gm_core, kind analog) and crossings.toml (the rows kept from the crossings).
 `make bridge-long` runs the bridge bench with conversions of 4096 CLK periods
-at the typical corner, which takes hours and is not part of sign-off.
+at the typical corner in range H, which takes about 35 minutes and is not
+part of sign-off.
 `make nodesets` regenerates the operating-point guesses of the DC and ac
 benches after a change to a block. `make layout` writes the GDS of gm_core
 into build/layout/, and `make layout-plot` redraws its picture. `make logic`
