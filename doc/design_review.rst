@@ -249,7 +249,7 @@ unless a row names another run.
      - The datasheet gives the DEM state of the first conversion after EN
        and declares void the conversion that EN interrupts.
      - logic_bench checks DEM state 1 at the first restart after each of
-       400 EN cycles (388 checks, no failure). The datasheet states that
+       400 EN cycles (387 checks, no failure). The datasheet states that
        state and the void conversion.
    * - W5
      - The start-up reader accepts a record cut at a row boundary.

@@ -296,7 +296,7 @@ from a fixed seed (plusarg ``+seed``, default 1, or ``LOGIC_SEED`` for
 EN cycle, a third of them with CLK stopped and EN released either before or
 after CLK starts again. One to eight conversions follow, with a CONV period of
 64, 128, 192 or 256 CLK periods and a random high time of at least 20 CLK
-periods. CONV is either launched from a CLK rising edge 10 ns to 615 ns after
+periods. CONV is either launched from a CLK rising edge 5 ns to 615 ns after
 it, inside the window of section 4.2 (or by a nonblocking assignment on the
 edge itself), held at one
 random phase to CLK for the burst, or moved by up to one CLK period at every
@@ -319,27 +319,27 @@ the run with seed 1.
      - Failed
    * - ``chop``
      - Model, period of 64 CLK and phase 0 from every restart
-     - 289,061
+     - 289,062
      - 0
    * - ``dem``
      - Model, one toggle at every restart and none elsewhere
-     - 289,061
+     - 289,062
      - 0
    * - ``first_dem``
      - DEM state 1 at the first restart after EN
-     - 388
+     - 387
      - 0
    * - ``restart``
      - ``dem`` toggled and ``chop`` low on edge 3 after a launched CONV
-     - 1,104
+     - 1,102
      - 0
    * - ``range_l``
      - Model, following the pin and latched at restarts
-     - 289,059
+     - 289,060
      - 0
    * - ``enable``
      - Model, high from the second CLK edge after EN
-     - 289,061
+     - 289,062
      - 0
    * - ``en_low``
      - ``chop``, ``dem`` and ``enable`` low with EN low, CLK running or
@@ -347,12 +347,12 @@ the run with seed 1.
      - 1,590
      - 0
 
-The same run covered 289,061 CLK edges and 1,752 restarts. Of these, 618
+The same run covered 289,062 CLK edges and 1,752 restarts. Of these, 616
 moved the divider (first restarts after EN and restarts of drifting CONV),
-and 39 pending restarts were dropped by EN. Conversions of 63, 64 and 65 CLK
+and 38 pending restarts were dropped by EN. Conversions of 63, 64 and 65 CLK
 periods and of the same spread around 128, 192 and 256 were seen. There were
 400 EN cycles, 131 of them with CLK stopped, and 5,621 RANGE changes, of which
-647 were loaded at a restart. At 95,399 CLK edges the range register held a
+659 were loaded at a restart. At 94,741 CLK edges the range register held a
 value that differed from the synchronised pin. Seeds 2 to 5 also gave no
 failed check.
 
@@ -386,7 +386,7 @@ signoff's own start included.
 The planted fault ``tests/faults/restart_on_second_edge.patch`` takes the
 CONV edge from the first synchroniser stage and drops the third, so the
 restart comes on the second CLK rising edge. In signoff's fault check the
-bench then reports 16,729 failed checks, 552 of them in the ``restart``
+bench then reports 16,267 failed checks, 551 of them in the ``restart``
 kind, and the row ``logic_bench`` fails. Neither testbench simulates the
 synthesised netlist of the sequencer.
 

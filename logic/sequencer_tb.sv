@@ -10,7 +10,8 @@ module sequencer_tb;
     // -----------------------------------------------------------------------
     localparam longint PERIOD_PS     = 625_000;     // 1.6 MHz CLK
     localparam longint HALF_PS       = PERIOD_PS / 2;
-    localparam longint WINDOW_PS     = 10_000;      // CONV launch window margin
+    localparam longint LAUNCH_FIRST  = 5_000;       // CONV launch window after the CLK edge
+    localparam longint LAUNCH_LAST   = 615_000;
     localparam longint DIVIDER       = 64;
     localparam longint MIN_HIGH      = 20;          // CONV high, CLK periods
     localparam longint RESTART_DELAY = 2;           // edges after CONV is first seen high
@@ -319,7 +320,7 @@ module sequencer_tb;
         mode        = int'(draw(0, LAUNCHED, DRIFTING));
         conversions = draw(0, 1, 8);
         period      = draw(0, 1, 4) * DIVIDER * PERIOD_PS;
-        launch      = (draw(0, 0, 2) == 0) ? 0 : draw(0, WINDOW_PS, PERIOD_PS - WINDOW_PS);
+        launch      = (draw(0, 0, 2) == 0) ? 0 : draw(0, LAUNCH_FIRST, LAUNCH_LAST);
         mode_bursts[mode] += 1;
 
         // CONV left high by the last EN cycle
