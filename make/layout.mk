@@ -10,7 +10,7 @@ all: $(LAYOUT_GDS)
 
 layout: $(LAYOUT_GDS)
 
-$(LAYOUT_GDS): layout/gm_core.py make/layout.mk
+$(LAYOUT_GDS): layout/gm_core.py layout/drawing.py make/layout.mk
 	$(PYTHON) layout/gm_core.py --output $@
 
 # The picture is committed, so this is run by hand after a change.

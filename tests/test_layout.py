@@ -1,12 +1,17 @@
 # ---------------------------------------------------------------------------
 # test_layout.py    Common centroid and dummies of the drawn gm_core
 # ---------------------------------------------------------------------------
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-GDS = Path(__file__).parent.parent / "build" / "layout" / "gm_core.gds"
+ROOT = Path(__file__).parent.parent
+GDS  = ROOT / "build" / "layout" / "gm_core.gds"
+SCRIPTS = sorted(path.name for path in (ROOT / "layout").glob("*.py") if path.name != "drawing.py")
 
 GRID = 0.005          # placement grid of the layout script, um
 ROW_GAP = 4.0         # wider gaps than this split a row, um
@@ -157,3 +162,17 @@ def test_dropped_dummy_is_caught():
 def test_missing_layout_fails(tmp_path):
     with pytest.raises(AssertionError):
         load(tmp_path / "gm_core.gds")
+
+
+# ---------------------------------------------------------------------------
+# Layout scripts without the kit
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("script", SCRIPTS)
+def test_script_without_kit_root_names_it(script, tmp_path):
+    environment = {name: value for name, value in os.environ.items() if name != "PDK_ROOT"}
+    result = subprocess.run([sys.executable, f"layout/{script}", "--output", str(tmp_path / "out.gds")],
+                            cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
+    lines = result.stderr.strip().splitlines()
+    assert result.returncode != 0
+    assert len(lines) == 1 and "PDK_ROOT" in lines[0]
+    assert not (tmp_path / "out.gds").exists()
