@@ -14,6 +14,7 @@
 * current off.
 
 .include spice/cfia.spice
+.include benches/wire_loads.spice
 .include spice/bolmira.spice
 .include benches/fixture.spice
 .include benches/nodeset_off_bolmira.spice

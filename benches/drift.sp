@@ -7,6 +7,7 @@
 * its own, reset with its own operating-point guesses.
 
 .include spice/cfia.spice
+.include benches/wire_loads.spice
 .include benches/nodeset_cfia.spice
 
 .param range_select = 0

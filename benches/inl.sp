@@ -7,6 +7,7 @@
 * operating point converges from them, and walks out to full scale.
 
 .include spice/cfia.spice
+.include benches/wire_loads.spice
 .include benches/fixture.spice
 .include benches/nodeset_cfia.spice
 

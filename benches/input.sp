@@ -8,6 +8,7 @@
 * of its range. Every figure is the mean of a DEM pair.
 
 .include spice/cfia.spice
+.include benches/wire_loads.spice
 .include spice/bolmira.spice
 .include benches/fixture.spice
 .include benches/nodeset_off_bolmira.spice

@@ -86,6 +86,7 @@ def deck(corner, setting, raw, from_zero=False):
     lines += [f".include {ROOT / 'spice' / block}.spice" for block in BLOCKS]
     lines += [
         f".include {ROOT / 'benches' / 'fixture.spice'}",
+        f".include {ROOT / 'benches' / 'wire_loads.spice'}",
         f".include {ROOT / 'benches' / 'settle_cfia.spice'}",
         ".control",
         f"tran {STEP} {STOP}{' uic' if from_zero else ''}",

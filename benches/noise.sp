@@ -7,6 +7,7 @@
 * arms are part of the figure.
 
 .include spice/cfia.spice
+.include benches/wire_loads.spice
 .include benches/fixture.spice
 .include benches/nodeset_cfia.spice
 

@@ -6,6 +6,7 @@
 * amplifier and its bias current alone. CLK keeps running while EN is low.
 
 .include spice/cfia.spice
+.include benches/wire_loads.spice
 .include spice/bolmira.spice
 .include benches/fixture.spice
 .include benches/nodeset_off_bolmira.spice

@@ -8,6 +8,7 @@
 * the start-up review. Range H runs, its loop being the slower.
 
 .include spice/cfia.spice
+.include benches/wire_loads.spice
 .include spice/bolmira.spice
 .include benches/fixture.spice
 

@@ -9,6 +9,7 @@
 * of the break, the chopped gate load included.
 
 .include benches/fixture.spice
+.include benches/wire_loads.spice
 
 .param range_select = 0
 .param chop_state   = 0
@@ -41,6 +42,7 @@ XFC   vdd 0 fold_p fold_n xp_p xp_n xn_p xn_n nbias vbn_casc vbp_src vbp_casc cm
 XOUT  vdd 0 xp_p xn_p xp_n xn_n outp outn nbias vbp_tail on onb output_stage
 XCM   vdd 0 cm_gate cmc nbias on onb cm_loop
 XDIV  outp outn fbp fbn cm h hb l lb vdd 0 feedback_divider
+XWIRE fbp fbn cm 0 wire_loads
 
 * ---------------------------------------------------------------------------
 * Injection points

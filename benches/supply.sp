@@ -7,6 +7,7 @@
 * alone. The mean is over three whole chopper periods after start-up.
 
 .include spice/cfia.spice
+.include benches/wire_loads.spice
 .include spice/bolmira.spice
 .include benches/fixture.spice
 .include benches/nodeset_off_bolmira.spice

@@ -7,6 +7,7 @@
 * conversion, each as +FS in both DEM states and then -FS in both.
 
 .include spice/cfia.spice
+.include benches/wire_loads.spice
 .include spice/bolmira.spice
 .include benches/fixture.spice
 .include benches/nodeset_off_bolmira.spice

@@ -24,4 +24,8 @@ XCM   vdd vss cm cmc nbias on onb
 
 XDIV  outp outn fbp fbn cm h hb l lb vdd vss
 +     feedback_divider
+
+* estimated wiring between blocks, from benches/wire_loads.spice
+XWIRE fbp fbn cm vss
++     wire_loads
 .ends cfia

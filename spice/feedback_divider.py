@@ -24,7 +24,7 @@ RANGE_H_MIN_AREA_UM2 = 3000.0
 RANGE_L_MIN_AREA_UM2 = 12000.0
 
 # ---------------------------------------------------------------------------
-# Range switches and wire loads
+# Range switches and lead capacitors
 # ---------------------------------------------------------------------------
 SWITCH_NMOS = "w=10u  l=0.45u"
 SWITCH_PMOS = "w=20u  l=0.45u"
@@ -33,16 +33,6 @@ SWITCH_PMOS = "w=20u  l=0.45u"
 # where the common-mode loop crosses over. A lead capacitor from each output
 # to cm cancels it. 51.64 um square is 4 pF of cap_cmim.
 LEAD_CAPACITOR = "w=51.64u l=51.64u"
-
-WIRE_LOADS = (
-    ("lp", "20f"),
-    ("hp", "20f"),
-    ("cm", "50f"),
-    ("hn", "20f"),
-    ("ln", "20f"),
-    ("fb_p", "50f"),
-    ("fb_n", "50f"),
-)
 
 PORTS = "outp outn fb_p fb_n cm h hb l lb vdd vss"
 RULE = "* " + "-" * 75
@@ -137,10 +127,6 @@ def netlist():
     leads = [[f"XClead_{side}", f"out{side}", "cm", "cap_cmim", LEAD_CAPACITOR, "; 4 pF"]
              for side in ("p", "n")]
     lines += section("Common-mode lead capacitors", leads)
-
-    loads = [[f"Cwire_{node}", node, "vss", value, "; estimated wire load"]
-             for node, value in WIRE_LOADS]
-    lines += section("Estimated wire loads", loads)
 
     lines += ["", ".ends feedback_divider"]
     return "\n".join(lines) + "\n"
