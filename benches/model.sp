@@ -20,10 +20,10 @@
 * ---------------------------------------------------------------------------
 * Timing of the chopped transient
 * ---------------------------------------------------------------------------
-* A conversion is 128 CLK periods of 625 ns, one settling and one read
-* chopper period. Each restart is at a multiple of the conversion.
+* A conversion is 64 CLK periods of 625 ns, one chopper period, read
+* whole. Each restart is at a multiple of the conversion.
 .param half        = 20u
-.param conversion  = 80u
+.param conversion  = 40u
 .param logic_delay = 1n
 .param logic_edge  = 100p
 .param fs_h        = 15m

@@ -1,8 +1,9 @@
 * ---------------------------------------------------------------------------
 * transfer_harness.spice    Chopped two-point transfer with the sequencer
 * ---------------------------------------------------------------------------
-* CONV comes every 128 CLK periods, so the DEM state toggles at every
-* conversion. A conversion is one settling chopper period and one read one.
+* CONV comes every 64 CLK periods, so the DEM state toggles at every
+* conversion. A conversion is one chopper period, read whole, because the
+* output settles from a full-scale step well within the first half-period.
 * Range H comes first, then range L after RANGE is latched at the fifth
 * conversion, each as +FS in both DEM states and then -FS in both.
 
@@ -13,13 +14,13 @@
 .include benches/nodeset_off_bolmira.spice
 
 * The first restart comes 7 us after EN rises, once the sequencer's
-* synchronisers have left reset, and the settling period of the first
-* conversion covers the start-up.
+* synchronisers have left reset, and the start-up has settled before the
+* first sample, 27 us after EN.
 .param clock_period = 625n
 .param run_edge     = {9.5*clock_period}
 .param conv_edge    = {16.5*clock_period + 5n}
 .param restart      = {19.5*clock_period}
-.param conv_period  = {128*clock_period}
+.param conv_period  = {64*clock_period}
 .param half         = 20u
 .param adc_phase    = {restart}
 .param fs_h         = 15m

@@ -21,9 +21,9 @@ DECK           = "model.sp"
 LOG            = "model.log"
 RECORD         = "model_transfer.dat"
 
-# The deck restarts the chopper at 0 and every 80 us, and runs range H and
+# The deck restarts the chopper at 0 and every 40 us, and runs range H and
 # then range L, each as +FS in DEM states 0 and 1 and then -FS in both.
-TIMING      = transfer.Timing(settle=40e-6, periods=1, half_period=20e-6, lead=0.2e-6, start=0.0)
+TIMING      = transfer.Timing(settle=0.0, periods=1, half_period=20e-6, lead=0.2e-6, start=0.0)
 ORDER       = "sign"
 FIRST_STATE = 0
 END         = 8 * TIMING.segment_length + 2e-6

@@ -357,7 +357,7 @@ FULL_SCALE       = {"h": 15e-3, "l": 75e-3}
 
 
 def transistor_record(gains: dict) -> dict[str, np.ndarray]:
-    """Eight conversions in the deck's order, each one settling and one read period."""
+    """Eight conversions in the deck's order, each one read chopper period."""
     timing = bench.TIMING
     length = timing.segment_length
     step = 0.5e-6
@@ -414,7 +414,8 @@ def test_bench_command_prints_figures(tmp_path, write_record, capsys):
 def test_bench_command_fails_on_short_record(tmp_path, write_record, capsys):
     folder = run_folder(tmp_path, write_record)
     record = transistor_record(TRANSISTOR_GAINS)
-    short = {name: column[record["time"] < 600e-6] for name, column in record.items()}
+    short = {name: column[record["time"] < bench.END - 2 * bench.TIMING.half_period]
+             for name, column in record.items()}
     write_record(short, name=bench.RECORD)
 
     assert bench.main(["--folder", str(folder), "--read"]) == 1
@@ -424,7 +425,7 @@ def test_bench_command_fails_on_short_record(tmp_path, write_record, capsys):
 def test_bench_command_fails_on_record_cut_at_a_row(tmp_path, write_record, capsys):
     folder = run_folder(tmp_path, write_record)
     record = transistor_record(TRANSISTOR_GAINS)
-    cut = {name: column[record["time"] <= 640e-6] for name, column in record.items()}
+    cut = {name: column[record["time"] <= 8 * bench.TIMING.segment_length] for name, column in record.items()}
     write_record(cut, name=bench.RECORD)
 
     assert bench.main(["--folder", str(folder), "--read"]) == 1
