@@ -444,3 +444,33 @@ keeps the PMOS-mirror source and its 1 mOhm breaks, and now runs its
 transient at reltol = 2e-4, which costs about half as much CPU time again.
 All 18 runs then ended. The model gain errors were unchanged, and the
 agreement moved by less than 0.0002 %.
+
+24. Transfer runs over the CPU budget of a slower machine
+--------------------------------------------------------
+
+A transfer run at tt took 251 s of analysis on this machine, with 14,580
+timepoints, where the machine of the earlier CI runs took 120 s to 160 s.
+A CI run here would have taken about 250 CPU-minutes, half of it in the 30
+transfer runs. The output of a noiseless transient settles from a
+full-scale step well within the first half-period, so the transfer, full-scale
+offset and model decks now convert every 64 CLK periods, one chopper period
+read whole, in place of one settling and one read period. The table gives
+the gains of one run at each corner without mismatch samples, from
+``signoff sim`` on revision 1dd87df (128 CLK periods) and on the next
+revision (64 CLK periods), with the divider as a schematic and gm_core
+extracted.
+
+=======  ==============  ==============  ============  ============  ===========  ===========
+Corner   H, 128 (%)      H, 64 (%)       L, 128 (%)    L, 64 (%)     Time, 128    Time, 64
+=======  ==============  ==============  ============  ============  ===========  ===========
+tt       -0.0072812      -0.0072635      -0.0015241    -0.0015241    251 s        109 s
+slow     -0.0057374      -0.0057016      -0.0017078    -0.0017078    206 s        122 s
+fast     -0.048763       -0.048711       -0.010145     -0.010145     225 s        112 s
+=======  ==============  ==============  ============  ============  ===========  ===========
+
+The gains differ by at most 0.00005 %, and a run has about 7,700 timepoints
+in place of 14,200 to 14,600. The times are analysis times of runs made
+while other simulations shared the machine, so they compare only roughly.
+The model deck at tt without mismatch gave the same model gain errors
+(-0.0070294 % and -0.0010324 %) and an agreement of 0.00050 % in place of
+0.00067 %, in 77 s of CPU time in place of 129 s.
