@@ -8,10 +8,11 @@
 * of every chopper half-period counted from there. Conversions 0 and 1 are
 * the baseline pair. The step comes at the restart of conversion 2, after
 * the last sample of conversion 1, and conversions 2 and 3 read it. In
-* sign-off a conversion is 256 CLK periods, because a run with conversions of
-* 4096 takes about 35 minutes; `make bridge-long` runs them. EN rises at
-* 5 us, because the operating point converges reliably only with every
-* current off.
+* sign-off a conversion is 128 CLK periods, two chopper periods read whole,
+* because a run with conversions of 4096 takes about 35 minutes; `make
+* bridge-long` runs them. EN rises at 5 us, because the operating point
+* converges reliably only with every current off, and the first restart
+* comes 37 us later, once the start-up has settled.
 
 .include spice/cfia.spice
 .include benches/wire_loads.spice
@@ -20,18 +21,18 @@
 .include benches/nodeset_off_bolmira.spice
 
 .param range_select = 0
-.param conv_clocks  = 256
+.param conv_clocks  = 128
 .param clock_period = 625n
 .param run_edge     = {9.5*clock_period}
-.param conv_edge    = {320.5*clock_period + 5n}
-.param restart      = {323.5*clock_period}
+.param conv_edge    = {64.5*clock_period + 5n}
+.param restart      = {67.5*clock_period}
 .param conv_period  = {conv_clocks*clock_period}
 .param step_time    = {restart + 2*conv_period + 0.1u}
 .param full_scale   = {range_select > 0.5 ? 75m : 15m}
 .param vbase        = {-0.3*full_scale}
 .param vstep        = {0.5*full_scale}
 .param half         = 20u
-.param adc_phase    = {restart - 10*half}
+.param adc_phase    = {restart - 2*half}
 .csparam stop_time  = {restart + 4*conv_period + 2u}
 
 * ---------------------------------------------------------------------------
@@ -87,7 +88,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save outp outn inp inn xdut.xamplifier.m0 xdut.xamplifier.p2
-tran 2u $&stop_time 100u
+tran 2u $&stop_time 20u
 let dem_gate = v(xdut.xamplifier.m0)
 let chop_gate = v(xdut.xamplifier.p2)
 wrdata bridge.dat v(outp) v(outn) v(inp) v(inn) dem_gate chop_gate

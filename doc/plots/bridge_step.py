@@ -7,7 +7,7 @@ import matplotlib.pyplot as plt
 from measure import bridge, chopper, waveform
 from records import arguments, run_folder
 
-TIMING = bridge.Timing(half_period=20e-6, halves=8, lead=0.2e-6)
+TIMING = bridge.Timing(half_period=20e-6, halves=4, lead=0.2e-6)
 END    = 844.1875e-6
 
 
