@@ -22,7 +22,8 @@ LAYERS = {
     "activ":  (1, 0),   "poly":   (5, 0),   "cont":   (6, 0),   "psd":    (14, 0),
     "nwell":  (31, 0),  "tgo":    (44, 0),
     "m1":     (8, 0),   "via1":   (19, 0),  "m2":     (10, 0),  "via2":   (29, 0),
-    "m3":     (30, 0),
+    "m3":     (30, 0),  "via3":   (49, 0),  "m4":     (50, 0),  "via4":   (66, 0),
+    "m5":     (67, 0),  "topvia1": (125, 0), "tm1":   (126, 0),
 }
 PIN   = {"m1": (8, 2),  "m2": (10, 2),  "m3": (30, 2)}
 LABEL = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25)}
@@ -34,6 +35,15 @@ VIA  = 0.19
 CONT = 0.16
 RING = 0.80     # tap ring diffusion width
 WELL = 0.70     # NWell beyond a tap ring, NW.e1 in thick oxide
+
+# via: metal below, metal above, size, space, enclosure below, enclosure above
+VIAS = {
+    "via1":    ("m1", "m2",  0.19, 0.29, 0.05, 0.05),
+    "via2":    ("m2", "m3",  0.19, 0.29, 0.05, 0.05),
+    "via3":    ("m3", "m4",  0.19, 0.29, 0.05, 0.05),
+    "via4":    ("m4", "m5",  0.19, 0.29, 0.05, 0.05),
+    "topvia1": ("m5", "tm1", 0.42, 0.42, 0.10, 0.42),
+}
 
 
 def snap(value):
@@ -77,6 +87,29 @@ class Drawing:
     def stack(self, cell, x, y):
         self.via1(cell, x, y)
         self.via2(cell, x, y)
+
+    def vias(self, cell, via, x1, y1, x2, y2):
+        """An array of one via filling a box, with both metals over the box."""
+        lower, upper, size, space, inset_lower, inset_upper = VIAS[via]
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        inset = max(inset_lower, inset_upper)
+        self.box(cell, lower, x1 + inset - inset_lower, y1 + inset - inset_lower,
+                 x2 - inset + inset_lower, y2 - inset + inset_lower)
+        self.box(cell, upper, x1 + inset - inset_upper, y1 + inset - inset_upper,
+                 x2 - inset + inset_upper, y2 - inset + inset_upper)
+        half = size / 2
+        pitch = size + space
+        for x in spaced(x1 + inset + half, x2 - inset - half, pitch):
+            for y in spaced(y1 + inset + half, y2 - inset - half, pitch):
+                self.square(cell, via, x, y, size)
+
+    def via_stack(self, cell, bottom, top, x1, y1, x2, y2):
+        """Via arrays over one box from metal bottom up to metal top."""
+        order = ["m1", "m2", "m3", "m4", "m5", "tm1"]
+        for lower in order[order.index(bottom):order.index(top)]:
+            via = next(name for name, spec in VIAS.items() if spec[0] == lower)
+            self.vias(cell, via, x1, y1, x2, y2)
 
     def hwire(self, cell, y, x1, x2, layer="m2"):
         x1, x2 = sorted((x1, x2))
@@ -169,6 +202,21 @@ class Unit:
                 drawing.box(self.cell, "m1", x - 0.08, edge, x + 0.08, self.pad_y + sign * 0.13)
             drawing.box(self.cell, "m1", self.strips[0] - 0.08, self.pad_y - 0.13,
                         self.strips[-1] + 0.08, self.pad_y + 0.13)
+
+
+class Resistor:
+    """One kit resistor in a named cell, with the boxes of its two heads."""
+
+    def __init__(self, drawing, name, device, **params):
+        self.cell = drawing.layout.create_cell(name)
+        pcell = drawing.pcell(device, **params)
+        self.cell.insert(db.DCellInstArray(pcell.cell_index(), db.DTrans()))
+        heads = db.Region(pcell.begin_shapes_rec(drawing.index["m1"])).merged()
+        boxes = sorted((box.to_dtype(drawing.layout.dbu) for box in (h.bbox() for h in heads.each())),
+                       key=lambda box: box.bottom)
+        self.bottom, self.top = boxes[0], boxes[-1]
+        body = db.Region(pcell.begin_shapes_rec(drawing.layout.layer(128, 0))).bbox()
+        self.body = body.to_dtype(drawing.layout.dbu)
 
 
 def write(layout, path):
