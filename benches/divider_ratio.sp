@@ -25,6 +25,7 @@ XDUT outp outn fb_p fb_n cm h hb l lb vdd 0 feedback_divider
 op
 let ratio = (v(outp) - v(outn))/(v(fb_p) - v(fb_n))
 let error_h = 100*(ratio/100 - 1)
+set error_h = "$&error_h"
 
 * range L, same mismatch sample
 alterparam range_l = 1
@@ -33,7 +34,7 @@ op
 let ratio = (v(outp) - v(outn))/(v(fb_p) - v(fb_n))
 let error_l = 100*(ratio/20 - 1)
 
-echo "ratio_h = $&error_h"
+echo "ratio_h = $error_h"
 echo "ratio_l = $&error_l"
 .endc
 
