@@ -27,11 +27,12 @@ UPPER_RANGE_L = range(5, 21)
 UPPER_RANGE_H = range(21, 25)
 
 LINK_EXTENSION = 0.40   # Metal1 of a link beyond its heads, outward
-FEED_EXTENSION = 0.30   # Metal1 under a via array beyond its head, outward
+FEED_EXTENSION = 0.80   # Metal1 under a via array beyond its head, outward
 STRAP_WIDTH    = 5.00   # lp and ln feed straps
 MESH_WIDTH     = 0.60   # Metal2 joining the nodes of a mesh step
-CROSS_WIDTH    = 6.00   # outer section crossings
+CROSS_WIDTH    = 12.00  # outer section crossings
 DUMMY_STRAP    = 1.00   # Metal1 shorting a dummy's heads
+DROP_WIDTH     = 5.00   # outp and outn from the pins to the string
 
 SECTIONS = ("upper_outer", "upper_range_l", "upper_range_h",
             "lower_range_h", "lower_range_l", "lower_outer")
@@ -258,7 +259,7 @@ def build():
         flip = (lambda c: c) if side == "p" else mirrored
         x_strap = array.centre_x(flip(strap_column))
         tap_x["lp" if side == "p" else "ln"] = x_strap
-        drawing.box(top, "m2", x_strap - STRAP_WIDTH / 2, below_array, x_strap + STRAP_WIDTH / 2, gap_row_y + 1.0)
+        drawing.box(top, "m2", x_strap - STRAP_WIDTH / 2, below_array, x_strap + STRAP_WIDTH / 2, gap_row_y + 2.0)
 
         # fingers to the first head of each string, through via arrays
         for row in SENSE_ROWS:
@@ -275,15 +276,15 @@ def build():
         place = (flip(feed_place[0]), feed_place[1])
         box = head_vias(drawing, array, top, place, feed_head, "m2")
         x = box.center().x
-        drawing.box(top, "m2", box.left, gap_row_y - 1.0, box.right, box.top)
-        drawing.box(top, "m2", min(x, x_strap), gap_row_y - 1.0, max(x, x_strap), gap_row_y + 1.0)
+        drawing.box(top, "m2", box.left, gap_row_y - 2.0, box.right, box.top)
+        drawing.box(top, "m2", min(x, x_strap), gap_row_y - 2.0, max(x, x_strap), gap_row_y + 2.0)
 
     # -----------------------------------------------------------------------
     # outp and outn, and the crossings of the outer sections
     # -----------------------------------------------------------------------
     array_left = array.origin(0, 0).x - 1.0
     array_right = array.origin(COLUMNS - 1, 0).x + 2 * array.half_width + 1.0
-    cross_y = {"p": snap(below_array - 6.0), "n": snap(below_array - 14.0)}
+    cross_y = {"p": snap(below_array - 8.0), "n": snap(below_array - 22.0)}
     cross_layer = {"p": "m3", "n": "m4"}
     drop_x = {}
     start, start_head = bottom_right[0][0], bottom_right[0][1]
@@ -297,7 +298,7 @@ def build():
         box = head_vias(drawing, array, top, (flip(start[0]), start[1]), start_head, "m2")
         x = box.center().x
         drop_x[side] = x
-        drawing.box(top, "m2", x - 1.0, below_array - 30.0, x + 1.0, box.top)
+        drawing.box(top, "m2", x - DROP_WIDTH / 2, below_array - 38.0, x + DROP_WIDTH / 2, box.top)
 
         # crossing: from the top part round the array's side to the bottom part
         upper = head_vias(drawing, array, top, (flip(entry[0]), entry[1]), entry_head, metal)
@@ -317,7 +318,7 @@ def build():
     switch_n = Unit(drawing, "feedback_divider_switch_n", "nmosHV", "10u", "0.45u", 2, gate_below=True)
     switch_p = Unit(drawing, "feedback_divider_switch_p", "pmosHV", "20u", "0.45u", 2)
 
-    tap_top = snap(cross_y["n"] - 8.0)
+    tap_top = snap(cross_y["n"] - 10.0)
     p_ring_top = tap_top - 3.0
     gate_p_y = {"hb": p_ring_top - 1.0, "lb": p_ring_top - 1.0 - SWITCH_TRACK}
     p_top = snap(gate_p_y["lb"] - 1.0)
@@ -429,7 +430,7 @@ def build():
         drawing.box(top, "m5", x_drop - 3.0, cap_top + 2.0, x_drop + 3.0, cap_top + 6.0)
         drawing.vias(top, "topvia1", x_drop - 3.0, cap_top + 2.0, x_drop + 3.0, cap_top + 6.0)
         drawing.via_stack(top, "m2", "m5", x_drop - 1.0, cap_top + 2.0, x_drop + 1.0, cap_top + 6.0)
-        drawing.box(top, "m2", x_drop - 1.0, cap_top + 2.0, x_drop + 1.0, below_array - 29.0)
+        drawing.box(top, "m2", x_drop - 1.0, cap_top + 2.0, x_drop + 1.0, below_array - 37.0)
 
         # bottom plate towards the centre, to the cm line in Metal4
         inner = plate_x1 if side == "p" else plate_x2
@@ -442,7 +443,7 @@ def build():
         drawing.box(top, "m4", min(x_tab, cm_line_x) - 1.0, plate_y - 1.0, max(x_tab, cm_line_x) + 1.0, plate_y + 1.0)
         drawing.box(top, "m4", cm_line_x - 1.0, plate_y - 1.0, cm_line_x + 1.0, cm_y + 0.6)
     for side, net in (("p", "outp"), ("n", "outn")):
-        drawing.pin(top, "m2", net, drop_x[side], below_array - 20.0)
+        drawing.pin(top, "m2", net, drop_x[side], below_array - 34.0)
     return layout
 
 
