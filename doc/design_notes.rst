@@ -444,3 +444,67 @@ keeps the PMOS-mirror source and its 1 mOhm breaks, and now runs its
 transient at reltol = 2e-4, which costs about half as much CPU time again.
 All 18 runs then ended. The model gain errors were unchanged, and the
 agreement moved by less than 0.0002 %.
+
+24. Series link of the drawn divider
+------------------------------------
+
+Every unit of the drawn divider is an rppd body of 6 um by 22.855 um with a
+Metal1 head of 5.96 um by 0.30 um over the contact bar at each end. Units sit
+7.0 um apart in rows, all in one orientation, and each string runs along a
+row with a link at alternating ends. A link is one Metal1 rectangle over the
+facing heads of two neighbours and the 1.04 um gap between them, 12.96 um
+long and 0.70 um wide (the head and 0.40 um beyond it), with no via. Each
+sense string ends at its lp or ln head in an array of 20 Via1 instead of a
+half link, and the sense taps hp, cm and hn are taken at link centres
+through Metal2 rungs that join the four strings of a mesh step and carry no
+current when the strings match.
+
+The link resistance is worked from the typical Metal1 sheet resistance of
+110 mOhm/sq (135 mOhm/sq at most) in the SG13G2 Process Specification,
+section 2.13. The gap is 1.49 squares, or 0.16 Ohm. The contact bar feeds
+each head evenly along its length, so a head adds a third of its 8.5
+squares, or 0.31 Ohm. A link is therefore 0.79 Ohm (0.97 Ohm at the largest
+sheet resistance), 0.08 % of the 1 kOhm unit. Every unit carries one link,
+half at each head, so every section grows by the same factor and neither the
+range H nor the range L ratio moves. The same holds as the link's
+temperature coefficient (3400 ppm/K against 170 ppm/K of rppd) changes that
+factor with temperature.
+
+Each outer section is drawn as two parts on opposite corners of the array,
+so it holds wires that the sense sections do not have. The table lists them
+with their typical resistance, taking 88 mOhm/sq for Metal2 to Metal4
+(section 2.13) and 9 Ohm for each Via1 to Via3 (section 2.14).
+
+=============================  =====================================  ==========
+Wire in an outer section       Drawn                                  Resistance
+=============================  =====================================  ==========
+Crossing, upper section        Metal3, 12 um wide, 603 um             4.4 Ohm
+Crossing, lower section        Metal4, 12 um wide, 603 um             4.4 Ohm
+Vias at the crossing ends      24 of each layer, Via1 to Via2 or      1.5 Ohm,
+                               Via3, both ends                        2.3 Ohm
+Output drop, outp and outn     Metal2, 5 um by 87 um, 24 Via1         1.9 Ohm
+Feed to the lp or ln strap     Metal2, 6 um by 25 um and 4 um by      1.2 Ohm
+                               21 um, 24 Via1
+Turn between rows, two each    Metal1, 5.96 um by 2.9 um              0.05 Ohm
+=============================  =====================================  ==========
+
+Against 95 units with one link each, the upper outer section holds 5.9 Ohm
+more and the lower 6.7 Ohm more, since a turn replaces a link and the drop
+and the feed replace half links. Rtotal grows by 12.6 Ohm in 200.2 kOhm, and
+both gains rise by 0.006 %. The lp and ln straps of Metal2, 5 um wide over
+the sense band's dummy column, have 0.46 Ohm between strings. The string
+current enters each strap at the top string and the range switch reads it
+at the bottom, so the tap lies 0.29 Ohm times the string current below the
+mean of the four string ends. At both ends this lowers the range L sense
+voltage by 0.58 Ohm in 10 kOhm, and the range L gain rises by another
+0.006 %. The range H taps carry no current, so range H sees only the
+crossings. These figures are worked by hand from the drawn lengths. The
+sign-off extraction is of capacitance only, so no simulation holds them.
+
+A ``signoff run`` of signoff/feedback_divider.toml on the extracted layout,
+with the estimated wire loads left out of the schematic, passes DRC and LVS
+and gives an area of 147,858 um2 and 9,256 fF of extracted wiring
+capacitance. Its ratio
+rows over 30 mismatch samples give a 3-sigma range H error of 0.0756 % (mean
+0.0103 %, sigma 0.0218 %) and a range L error of 0.0397 % (mean 0.0017 %,
+sigma 0.0127 %) at the worst corner, against limits of 0.09 % and 0.05 %.
