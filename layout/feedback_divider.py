@@ -18,8 +18,7 @@ PITCH_X = 7.0
 PITCH_Y = 26.0
 
 SENSE_ROWS   = (3, 4, 5, 6)          # one mesh string each, bottom to top
-TOP_ROWS     = (8, 7)
-BOTTOM_ROWS  = (1, 2)
+TOP_ROWS     = (8, 7)                # upper outer part, the bottom part its point image
 HALF_COLUMNS = 24                    # outer part columns in each half
 
 # Columns of the sense band, p half left of the centre line
@@ -106,9 +105,9 @@ def exits(path):
 # ---------------------------------------------------------------------------
 def link(drawing, cell, array, first, second, end):
     """Metal1 between the same heads of two neighbours in a row."""
-    (column, row), other = first, second
-    left = array.head(min(column, other[0]), row, end)
-    right = array.head(max(column, other[0]), row, end)
+    (column, row), (neighbour, _) = first, second
+    left = array.head(min(column, neighbour), row, end)
+    right = array.head(max(column, neighbour), row, end)
     if end == "top":
         drawing.box(cell, "m1", left.left, left.bottom, right.right, left.top + LINK_EXTENSION)
     else:
@@ -146,11 +145,6 @@ def head_vias(drawing, array, cell, place, end, top_metal):
 # Range switches
 # ---------------------------------------------------------------------------
 SWITCH_TRACK = 1.0      # gate track pitch inside a ring
-
-
-def strip_vias(drawing, cell, x, y):
-    drawing.via1(cell, x, y)
-    drawing.via2(cell, x, y)
 
 
 # ---------------------------------------------------------------------------
@@ -348,8 +342,8 @@ def build():
         top.insert(db.DCellInstArray(switch_n.cell.cell_index(), trans_n))
         strips = [snap(x + s) for s in switch_p.strips]
         for n, strip in enumerate(strips):
-            strip_vias(drawing, top, strip, p_middle)
-            strip_vias(drawing, top, strip, n_middle)
+            drawing.stack(top, strip, p_middle)
+            drawing.stack(top, strip, n_middle)
             if n == 1:
                 drawing.via2(top, strip, fb_y)
                 drawing.vwire(top, strip, fb_y, p_middle)
