@@ -12,18 +12,26 @@ from drawing import RING, WELL, Drawing, Resistor, Unit, db, snap, write
 UNIT_WIDTH  = "6u"
 UNIT_LENGTH = "22.855u"
 
-COLUMNS = 50
-ROWS    = 10
+STRINGS       = 5     # sense rows, one mesh string each
+RANGE_L_STEPS = 20    # columns of a range L part
+RANGE_H_STEPS = 5     # columns of a range H half
+OUTER_COLUMNS = 24    # columns of an outer part, two rows less one unit
+
 PITCH_X = 7.0
 PITCH_Y = 26.0
 
-SENSE_ROWS   = (3, 4, 5, 6)          # one mesh string each, bottom to top
-TOP_ROWS     = (8, 7)                # upper outer part, the bottom part its point image
-HALF_COLUMNS = 24                    # outer part columns in each half
+# The output drop and the crossing of the outer parts take columns 1 and 2,
+# so the lp strap column, left of the sense band, is column 3 or beyond.
+HALF_COLUMNS = 1 + max(OUTER_COLUMNS, 3 + RANGE_L_STEPS + RANGE_H_STEPS)
+COLUMNS      = 2 * HALF_COLUMNS
+ROWS         = STRINGS + 6
+
+SENSE_ROWS = tuple(range(3, 3 + STRINGS))    # bottom to top
+TOP_ROWS   = (ROWS - 2, ROWS - 3)            # upper outer part, the bottom part its point image
 
 # Columns of the sense band, p half left of the centre line
-UPPER_RANGE_L = range(5, 21)
-UPPER_RANGE_H = range(21, 25)
+UPPER_RANGE_H = range(HALF_COLUMNS - RANGE_H_STEPS, HALF_COLUMNS)
+UPPER_RANGE_L = range(UPPER_RANGE_H.start - RANGE_L_STEPS, UPPER_RANGE_H.start)
 
 LINK_EXTENSION = 0.40   # Metal1 of a link beyond its heads, outward
 FEED_EXTENSION = 0.80   # Metal1 under a via array beyond its head, outward
@@ -171,8 +179,8 @@ def build():
 
     # Upper outer section: top-left part from the crossing to lp, and the
     # bottom-right part, its point image less one unit, from outp to the crossing.
-    top_places = [(column, TOP_ROWS[0]) for column in range(1, HALF_COLUMNS + 1)]
-    top_places += [(column, TOP_ROWS[1]) for column in range(HALF_COLUMNS, 0, -1)]
+    top_places = [(column, TOP_ROWS[0]) for column in range(1, OUTER_COLUMNS + 1)]
+    top_places += [(column, TOP_ROWS[1]) for column in range(OUTER_COLUMNS, 0, -1)]
     top_left = series(top_places, "bottom")
     bottom_places = [(mirrored(c), ROWS - 1 - r) for c, r in reversed(top_places)][:-1]
     bottom_right = series(bottom_places, other(exits(top_left)[-1]))
@@ -202,8 +210,8 @@ def build():
         chain(drawing, top, array, path)
         chain(drawing, top, array, mirror_path(path))
 
-    # Dummies: both heads of each shorted and tied to its dummy neighbours,
-    # and the end columns joined from row to row into one vss frame.
+    # Dummies: both heads of each shorted and tied to its dummy neighbours
+    # in the row and the column, so that all of them join the vss frame.
     for place, name in section.items():
         if name == "dummy":
             bottom, upper = array.head(*place, "bottom"), array.head(*place, "top")
@@ -214,8 +222,8 @@ def build():
             if section[(column, row)] == "dummy" and section[(column + 1, row)] == "dummy":
                 for end in ("top", "bottom"):
                     link(drawing, top, array, (column, row), (column + 1, row), end)
-    for column in (0, COLUMNS - 1):
-        for row in range(ROWS - 1):
+    for (column, row), name in section.items():
+        if name == "dummy" and section.get((column, row + 1)) == "dummy":
             turn(drawing, top, array, (column, row + 1), (column, row))
 
     # -----------------------------------------------------------------------

@@ -14,8 +14,8 @@ UNIT_PREFIX = "feedback_divider_unit_"
 GRID = 0.005          # placement grid of the layout script, um
 BODY = (128, 0)       # PolyRes, the resistor body
 
-COUNTS = {"upper_outer": 95, "upper_range_l": 64, "upper_range_h": 16,
-          "lower_range_h": 16, "lower_range_l": 64, "lower_outer": 95}
+COUNTS = {"upper_outer": 95, "upper_range_l": 100, "upper_range_h": 25,
+          "lower_range_h": 25, "lower_range_l": 100, "lower_outer": 95}
 MIRROR = {"upper_outer": "lower_outer", "upper_range_l": "lower_range_l", "upper_range_h": "lower_range_h"}
 CENTRED = {
     "range H sense units": ("upper_range_h", "lower_range_h"),
