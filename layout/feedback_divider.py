@@ -15,7 +15,7 @@ UNIT_LENGTH = "22.855u"
 STRINGS       = 5     # sense rows, one mesh string each
 RANGE_L_STEPS = 20    # columns of a range L part
 RANGE_H_STEPS = 5     # columns of a range H half
-OUTER_COLUMNS = 24    # columns of an outer part, two rows less one unit
+OUTER_COLUMNS = 24    # units in a row of an outer part
 
 PITCH_X = 7.0
 PITCH_Y = 26.0
