@@ -480,14 +480,18 @@ The model deck at tt without mismatch gave the same model gain errors
 
 Every unit of the drawn divider is an rppd body of 6 um by 22.855 um with a
 Metal1 head of 5.96 um by 0.30 um over the contact bar at each end. Units sit
-7.0 um apart in rows, all in one orientation, and each string runs along a
-row with a link at alternating ends. A link is one Metal1 rectangle over the
-facing heads of two neighbours and the 1.04 um gap between them, 12.96 um
-long and 0.70 um wide (the head and 0.40 um beyond it), with no via. Each
-sense string ends at its lp or ln head in an array of 20 Via1 instead of a
-half link, and the sense taps hp, cm and hn are taken at link centres
-through Metal2 rungs that join the four strings of a mesh step and carry no
-current when the strings match.
+7.0 um apart in rows of 58, all in one orientation, and each string runs
+along a row with a link at alternating ends. The array has 11 rows. The
+five sense rows run through its centre, each one string of a range L part, a
+range H half, the other range H half and the other range L part, so that a
+mesh step is a column. Two rows of each outer section lie above and below
+them, and a whole dummy row closes the array at the top and the bottom. A
+link is one Metal1 rectangle over the facing heads of two neighbours and the
+1.04 um gap between them, 12.96 um long and 0.70 um wide (the head and
+0.40 um beyond it), with no via. Each sense string ends at its lp or ln head
+in an array of 20 Via1 instead of a half link, and the sense taps hp, cm and
+hn are taken at link centres through Metal2 rungs that join the five strings
+of a mesh step and carry no current when the strings match.
 
 The link resistance is worked from the typical Metal1 sheet resistance of
 110 mOhm/sq (135 mOhm/sq at most) in the SG13G2 Process Specification,
@@ -503,38 +507,63 @@ factor with temperature.
 Each outer section is drawn as two parts on opposite corners of the array,
 so it holds wires that the sense sections do not have. The table lists them
 with their typical resistance, taking 88 mOhm/sq for Metal2 to Metal4
-(section 2.13) and 9 Ohm for each Via1 to Via3 (section 2.14).
+(section 2.13) and 9 Ohm for each Via1 to Via3 (section 2.14). Lengths are
+taken along the centre line of each wire.
 
 =============================  =====================================  ==========
 Wire in an outer section       Drawn                                  Resistance
 =============================  =====================================  ==========
-Crossing, upper section        Metal3, 12 um wide, 603 um             4.4 Ohm
-Crossing, lower section        Metal4, 12 um wide, 603 um             4.4 Ohm
+Crossing, upper section        Metal3, 12 um wide, 685 um             5.0 Ohm
+Crossing, lower section        Metal4, 12 um wide, 713 um             5.2 Ohm
 Vias at the crossing ends      24 of each layer, Via1 to Via2 or      1.5 Ohm,
                                Via3, both ends                        2.3 Ohm
 Output drop, outp and outn     Metal2, 5 um by 87 um, 24 Via1         1.9 Ohm
-Feed to the lp or ln strap     Metal2, 6 um by 25 um and 4 um by      1.2 Ohm
-                               21 um, 24 Via1
+Feed to the lp or ln strap     Metal2, 6 um by 25 um and 4 um by      1.5 Ohm
+                               14 um, 24 Via1, and the strap's
+                               5 um by 25 um down to the top string
 Turn between rows, two each    Metal1, 5.96 um by 2.9 um              0.05 Ohm
 =============================  =====================================  ==========
 
-Against 95 units with one link each, the upper outer section holds 5.9 Ohm
-more and the lower 6.7 Ohm more, since a turn replaces a link and the drop
-and the feed replace half links. Rtotal grows by 12.6 Ohm in 200.2 kOhm, and
-both gains rise by 0.006 %. The lp and ln straps of Metal2, 5 um wide over
-the sense band's dummy column, have 0.46 Ohm between strings. The string
-current enters each strap at the top string and the range switch reads it
-at the bottom, so the tap lies 0.29 Ohm times the string current below the
-mean of the four string ends. At both ends this lowers the range L sense
-voltage by 0.58 Ohm in 10 kOhm, and the range L gain rises by another
-0.006 %. The range H taps carry no current, so range H sees only the
-crossings. These figures are worked by hand from the drawn lengths. The
-sign-off extraction is of capacitance only, so no simulation holds them.
+Against 95 units with one link each, the upper outer section holds 6.9 Ohm
+more and the lower 7.8 Ohm more, since a turn and the crossing each replace
+a link and the drop and the feed replace half links. Rtotal grows by
+14.7 Ohm in 200.2 kOhm, and both gains rise by 0.007 %. The lp and ln straps
+of Metal2, 5 um wide over a dummy column left and right of the sense band,
+have 0.46 Ohm between strings. The string current enters each strap at the
+top string and the range switch reads it at the bottom, so the tap lies
+0.37 Ohm times the string current below the mean of the five string ends.
+At both ends this lowers the range L sense voltage by 0.74 Ohm in 10 kOhm,
+and the range L gain rises by another 0.007 %. The range H taps carry no
+current, so range H sees only the outer sections. These figures are worked
+by hand from the drawn lengths. The sign-off extraction is of capacitance
+only, so no simulation holds them.
 
-A ``signoff run`` of signoff/feedback_divider.toml on the extracted layout,
+The range H halves are 5 by 5 units of 1 kOhm and the range L parts 20 by 5
+units of 4 kOhm, 6,857 um2 and 34,283 um2 of rppd body for the range H and
+the whole range L section. Halves of 4 by 4 and parts of 16 by 4 met their
+ratio rows with no margin, and the kit draws rppd mismatch from size alone,
+so a row met only at its own 3 sigma fails by chance. The sections grew until
+each row holds a fifth of its limit to spare, at most 0.072 % in range H and
+0.040 % in range L.
+
+A ``signoff run signoff/feedback_divider.toml -j 2`` on the extracted layout,
 with the estimated wire loads left out of the schematic, passes DRC and LVS
-and gives an area of 147,858 um2 and 9,256 fF of extracted wiring
-capacitance. Its ratio
-rows over 30 mismatch samples give a 3-sigma range H error of 0.0756 % (mean
-0.0103 %, sigma 0.0218 %) and a range L error of 0.0397 % (mean 0.0017 %,
-sigma 0.0127 %) at the worst corner, against limits of 0.09 % and 0.05 %.
+and gives an area of 180,926 um2 and 11,783 fF of extracted wiring
+capacitance. It took 164 s of user CPU time and 96 s on the wall clock. The
+table gives its ratio rows over 30 mismatch samples at each corner, as the
+largest magnitude of the mean plus or minus 3 sigma, with the mean and sigma
+of the samples. The figures come from the extracted layout with the kit's
+mismatch model.
+
+=======  ===========  ==========  ==========  ===========  ==========  ==========
+Corner   H, 3 sigma   H, mean     H, sigma    L, 3 sigma   L, mean     L, sigma
+=======  ===========  ==========  ==========  ===========  ==========  ==========
+tt       0.0544 %     0.0012 %    0.0177 %    0.0326 %     0.0017 %    0.0103 %
+slow     0.0542 %     0.0009 %    0.0177 %    0.0327 %     0.0018 %    0.0103 %
+fast     0.0544 %     0.0012 %    0.0177 %    0.0326 %     0.0017 %    0.0103 %
+=======  ===========  ==========  ==========  ===========  ==========  ==========
+
+Both rows meet their limits of 0.09 % and 0.05 % with a fifth to spare.
+With halves of 4 by 4 and parts of 16 by 4, the same configuration gave
+0.0756 % and 0.0397 % at the worst corner, as this note gave them at
+revision d5c678a.
