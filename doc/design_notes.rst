@@ -549,7 +549,7 @@ each row holds a fifth of its limit to spare, at most 0.072 % in range H and
 A ``signoff run signoff/feedback_divider.toml -j 2`` on the extracted layout,
 with the estimated wire loads left out of the schematic, passes DRC and LVS
 and gives an area of 180,926 um2 and 11,783 fF of extracted wiring
-capacitance. It took 164 s of user CPU time and 96 s on the wall clock. The
+capacitance. It took 153 s of user CPU time and 86 s on the wall clock. The
 table gives its ratio rows over 30 mismatch samples at each corner, as the
 largest magnitude of the mean plus or minus 3 sigma, with the mean and sigma
 of the samples. The figures come from the extracted layout with the kit's
