@@ -446,7 +446,7 @@ All 18 runs then ended. The model gain errors were unchanged, and the
 agreement moved by less than 0.0002 %.
 
 24. Transfer runs over the CPU budget of a slower machine
---------------------------------------------------------
+---------------------------------------------------------
 
 A transfer run at tt took 251 s of analysis on this machine, with 14,580
 timepoints, where the machine of the earlier CI runs took 120 s to 160 s.
