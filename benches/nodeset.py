@@ -20,6 +20,101 @@ STABILITY_OUTPUT = ROOT / "benches" / "nodeset_stability.spice"
 RULE = "* " + "-" * 75
 
 # ---------------------------------------------------------------------------
+# Simulated netlists
+# ---------------------------------------------------------------------------
+SIGNOFF_CONFIGURATION = ROOT / "signoff" / "bolmira.toml"
+EXTRACTED = ROOT / "build" / "extracted"
+TOP = ROOT / "spice" / "cfia.spice"
+
+
+def simulated_netlists(configuration=SIGNOFF_CONFIGURATION, extracted=EXTRACTED):
+    """The netlist of each block that sign-off simulates, by block name."""
+    with open(configuration, "rb") as handle:
+        table = tomllib.load(handle)
+    library = table["library"]
+    drawn = {cell["name"] for cell in table.get("cell", [])
+             if cell.get("layout", library.get("layout", ""))}
+
+    netlists = {}
+    for block in library["cells"]:
+        if block not in drawn:
+            netlists[block] = ROOT / library["schematic"].format(cell=block)
+            continue
+        path = extracted / f"{block}.spice"
+        if not path.is_file():
+            raise SystemExit(f"nodeset: {block} has a layout key in {configuration.name}, so sign-off "
+                             f"simulates its extracted netlist, and {path} is missing. "
+                             "`make extracted` writes it.")
+        netlists[block] = path
+    return netlists
+
+
+def logical_lines(path):
+    lines = []
+    for raw in Path(path).read_text().splitlines():
+        line = re.split(r"\s[;$]|^[;$]", raw, maxsplit=1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise SystemExit(f"nodeset: {path} begins with a continuation line")
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+TWO_TERMINALS = set("rclvibd")
+FOUR_TERMINALS = set("egm")
+
+
+def element(words, path):
+    """Instance name, nodes and subcircuit (None for a device) of one element line."""
+    name = words[0]
+    kind = name[0]
+    if kind == "x":
+        terms = [word for word in words[1:] if "=" not in word]
+        return name, terms[:-1], terms[-1]
+    if kind in TWO_TERMINALS:
+        return name, words[1:3], None
+    if kind in FOUR_TERMINALS:
+        return name, words[1:5], None
+    raise SystemExit(f"nodeset: {path} has an element that the guess generator cannot read: {' '.join(words)}")
+
+
+def read_subcircuits(paths):
+    """Ports, nodes and instances of every subcircuit that the netlists define."""
+    subcircuits = {}
+    for path in paths:
+        current = None
+        for line in logical_lines(path):
+            words = line.lower().split()
+            if words[0] == ".subckt":
+                current = {"ports": [word for word in words[2:] if "=" not in word],
+                           "nodes": set(), "instances": []}
+                subcircuits[words[1]] = current
+            elif words[0] == ".ends":
+                current = None
+            elif current is not None and not words[0].startswith("."):
+                name, nodes, subcircuit = element(words, path)
+                current["nodes"].update(nodes)
+                if subcircuit is not None:
+                    current["instances"].append((name, subcircuit))
+    return subcircuits
+
+
+# A port of a subcircuit is the node of the level above, and the ground node
+# is global, so neither is a node of the instance.
+def hierarchy_nodes(subcircuits, name, prefix):
+    subcircuit = subcircuits[name]
+    inner = subcircuit["nodes"] - set(subcircuit["ports"]) - {"0"}
+    nodes = {prefix + node for node in inner}
+    for instance, child in subcircuit["instances"]:
+        if child in subcircuits:
+            nodes |= hierarchy_nodes(subcircuits, child, f"{prefix}{instance}.")
+    return nodes
+
+# ---------------------------------------------------------------------------
 # Settling runs
 # ---------------------------------------------------------------------------
 CONFIGURATIONS = (ROOT / "signoff" / "bolmira.limits.toml", ROOT / "signoff" / "crossings.toml")
@@ -34,8 +129,11 @@ CAPACITOR_SECTIONS = {None: "cap_typ", "wcs": "cap_wcs", "bcs": "cap_bcs"}
 # Divider cells form a linear network that Newton solves in one step, so
 # their 500 inner nodes are left out. The inner nets of gm_core stay in.
 # Without them the operating point of the stability bench at tt needed gmin
-# stepping and then a transient operating point.
+# stepping and then a transient operating point. Nodes inside devices (names
+# with '#', and nodes of the kit's subcircuits) are no nets of the simulated
+# netlist, and an extracted block has none, so they are left out too.
 SKIPPED = re.compile(r"^xdut\.xdiv\.|#")
+BENCH_OUTPUTS = {"outp", "outn"}
 
 # Each logic input is settled high alone, with the others low. A node that
 # moves by more than SPLIT gets a guess that follows the deck's parameter for
@@ -48,10 +146,6 @@ SETTINGS = {
 }
 PARAMETERS = {"range": "range_select", "chop": "chop_state", "dem": "dem_state"}
 SPLIT = 0.2
-
-BLOCKS = ("clock_driver", "bias", "gm_core", "folded_cascode", "output_stage",
-          "cm_loop", "feedback_divider", "cfia")
-
 
 def corners():
     table = []
@@ -69,7 +163,7 @@ def models():
 # fails, as at fs, 3.0 V, -20 C, it is repeated from zero without one. The
 # first way is kept where it works, because the guesses of the clock_driver's
 # stacked gates that the second leaves did not converge at the slow corner.
-def deck(corner, setting, raw, from_zero=False):
+def deck(corner, setting, raw, netlists, from_zero=False):
     models_folder = models()
     process = f"mos_{corner['process']}"
     params = dict(corner.get("params", {}))
@@ -83,7 +177,8 @@ def deck(corner, setting, raw, from_zero=False):
              f".temp {corner['temp']}",
              f".param vdd = {corner['vdd']}"]
     lines += [f".param {name} = {value}" for name, value in params.items()]
-    lines += [f".include {ROOT / 'spice' / block}.spice" for block in BLOCKS]
+    lines += [f".include {path}" for path in netlists.values()]
+    lines += [f".include {TOP}"]
     lines += [
         f".include {ROOT / 'benches' / 'fixture.spice'}",
         f".include {ROOT / 'benches' / 'settle_cfia.spice'}",
@@ -122,7 +217,7 @@ def read_last_point(raw):
     return {name[2:-1]: value for name, value in zip(names, last) if name.startswith("v(")}
 
 
-def settle(folder, table, jobs):
+def settle(folder, table, netlists, jobs):
     waiting = [(corner, setting, False) for corner in table for setting in SETTINGS]
     running = {}
     points = {}
@@ -133,7 +228,7 @@ def settle(folder, table, jobs):
             stem = f"{corner['name']}_{setting}{'_zero' if from_zero else ''}"
             raw = folder / f"{stem}.raw"
             source = folder / f"{stem}.sp"
-            source.write_text(deck(corner, setting, raw, from_zero))
+            source.write_text(deck(corner, setting, raw, netlists, from_zero))
             log = open(folder / f"{stem}.log", "w")
             process = subprocess.Popen(["ngspice", "-b", str(source)], cwd=folder,
                                        stdout=log, stderr=subprocess.STDOUT)
@@ -242,10 +337,9 @@ def render(title, blocks):
     return "\n".join(lines) + "\n"
 
 
-def cfia_guesses(corner_points):
+def cfia_guesses(corner_points, nets):
     nodes = sorted(name for name in corner_points["base"]
-                   if (name.startswith("xdut.") or name in ("outp", "outn"))
-                   and not SKIPPED.search(name))
+                   if name in nets and not SKIPPED.search(name))
     return {name: guess(corner_points, name) for name in nodes}
 
 
@@ -270,6 +364,10 @@ def main():
     parser.add_argument("--jobs", type=int, default=JOBS, help="settling runs at a time")
     arguments = parser.parse_args()
 
+    netlists = simulated_netlists()
+    subcircuits = read_subcircuits([*netlists.values(), TOP])
+    nets = hierarchy_nodes(subcircuits, "cfia", "xdut.") | BENCH_OUTPUTS
+
     table = corners()
     seen = {}
     for corner in table:
@@ -282,9 +380,9 @@ def main():
     with tempfile.TemporaryDirectory(prefix="nodeset.") as name:
         folder = Path(name)
         (folder / ".spiceinit").write_text(spiceinit())
-        points = settle(folder, table, arguments.jobs)
+        points = settle(folder, table, netlists, arguments.jobs)
 
-    cfia = [(corner, cfia_guesses({setting: points[corner["name"], setting] for setting in SETTINGS}))
+    cfia = [(corner, cfia_guesses({setting: points[corner["name"], setting] for setting in SETTINGS}, nets))
             for corner in table]
     stability = [(corner, stability_guesses(guesses)) for corner, guesses in cfia]
     arguments.cfia_output.write_text(

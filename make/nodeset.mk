@@ -1,10 +1,13 @@
 # ---------------------------------------------------------------------------
 # nodeset.mk    Operating-point guesses of the DC and ac benches
 # ---------------------------------------------------------------------------
+NODESET_JOBS ?= 3
+
 .PHONY: nodesets
 
-# Settles the analog top at every corner of bolmira.limits.toml and
-# crossings.toml with each logic input high in turn, three transients at a
-# time. Run it after a change to a block, and commit its output.
-nodesets: all
-	$(PYTHON) benches/nodeset.py
+# Settles the netlists that sign-off simulates at every corner of
+# bolmira.limits.toml and crossings.toml with each logic input high in turn,
+# NODESET_JOBS transients at a time. Run it after a change to a block or a
+# new layout key, and commit its output.
+nodesets: all extracted
+	$(PYTHON) benches/nodeset.py --jobs $(NODESET_JOBS)

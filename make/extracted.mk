@@ -1,0 +1,27 @@
+# ---------------------------------------------------------------------------
+# extracted.mk    Extracted netlists of the drawn blocks
+# ---------------------------------------------------------------------------
+.PHONY: extracted
+
+# Blocks with a layout key in the sign-off configuration
+DRAWN_BLOCKS = $(PYTHON) -c 'import sys, tomllib; \
+    table = tomllib.load(open(sys.argv[1], "rb")); \
+    default = table["library"].get("layout", ""); \
+    print(*(cell["name"] for cell in table.get("cell", []) if cell.get("layout", default)))' $(CONFIG)
+
+# signoff extract writes build/extracted/BLOCK.spice from the block's own
+# configuration. A drawn block without one is named here and left to the
+# guess generator, which stops on its missing netlist.
+extracted: all
+	@blocks="$$($(DRAWN_BLOCKS))" || exit 1; \
+	for block in $$blocks; do \
+	    if [ -f signoff/$$block.toml ]; then \
+	        echo "signoff extract signoff/$$block.toml $$block"; \
+	        signoff extract signoff/$$block.toml $$block || exit 1; \
+	    else \
+	        echo "extracted: $$block has a layout key but no signoff/$$block.toml, so it is not extracted"; \
+	    fi; \
+	done
+
+# The guess test reads the extracted netlists.
+test: extracted
