@@ -180,7 +180,9 @@ gm_core, kind analog) and crossings.toml (the rows kept from the crossings).
 at the typical corner in range H, which takes about 35 minutes and is not
 part of sign-off.
 `make nodesets` regenerates the operating-point guesses of the DC and ac
-benches after a change to a block. `make layout` writes the GDS of gm_core
+benches after a change to a block or a new layout key. It settles the
+netlists that sign-off simulates, so it first runs `make extracted`, which
+writes the extracted netlist of every drawn block into build/extracted/. `make layout` writes the GDS of gm_core
 into build/layout/, and `make layout-plot` redraws its picture. `make logic`
 runs the sequencer's self-checking testbench and reset test in Icarus, and
 `make flow` takes the sequencer through the kit's stock OpenROAD flow into
