@@ -444,3 +444,70 @@ keeps the PMOS-mirror source and its 1 mOhm breaks, and now runs its
 transient at reltol = 2e-4, which costs about half as much CPU time again.
 All 18 runs then ended. The model gain errors were unchanged, and the
 agreement moved by less than 0.0002 %.
+
+24. Guesses on the extracted netlists
+-------------------------------------
+
+The guess generator settled the schematics, while sign-off simulates a drawn
+block from its extracted netlist, which is flat and has no nodes inside
+devices. benches/nodeset.py now settles, for each block, the netlist that
+sign-off simulates. That is build/extracted/BLOCK.spice for a block with a
+layout key in signoff/bolmira.toml, and the schematic otherwise. It stops
+with a message when an extracted netlist is missing, and ``make nodesets``
+first runs ``make extracted``, which calls ``signoff extract`` on the own
+configuration of every drawn block. A guess is written only for a net of
+those netlists, so a nested net of a drawn block comes out under its
+flattened name (x1/n as x1_n). The guesses of the series node of each MIM
+capacitor and of the thermal node of each resistor inside the kit's models,
+ten at each corner, are left out. tests/test_nodeset.py fails on any guess
+that names a node that a bench including the guesses lacks on the simulated
+netlists.
+
+Regenerated with gm_core extracted (``make nodesets NODESET_JOBS=2``, 38
+minutes of wall time and 72 CPU-minutes on a shared machine), the other
+guesses moved by less than 10 mV, apart from the ``mid`` nets of the stacked
+gates in clock_driver at the slow corner and three crossings. The settling
+runs at fs, 3.0 V, -20 C with range or chop high were again repeated from
+zero. The table gives the stability and noise benches on these guesses,
+each run by ``signoff sim ... --samples 0`` on gm_core extracted and the
+other blocks as schematics. Every operating point converged directly,
+without gmin or source stepping and without a transient operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Phase margin H
+     - Phase margin L
+     - Phase margin CM
+     - Noise, range H
+   * - tt
+     - 85.27°
+     - 65.70°
+     - 58.95°
+     - 31.91 nV/√Hz
+   * - slow
+     - 85.37°
+     - 66.16°
+     - 61.33°
+     - not run
+   * - fast
+     - 85.16°
+     - 65.14°
+     - 55.66°
+     - not run
+   * - ss_3v0_cold_bcs
+     - 85.03°
+     - 64.71°
+     - 56.64°
+     - not run
+   * - fs_3v0_cold
+     - 85.25°
+     - 65.62°
+     - 58.54°
+     - not run
+   * - ss_3v6_cold_wcs
+     - 85.44°
+     - 66.51°
+     - 61.59°
+     - not run
