@@ -469,7 +469,8 @@ guesses moved by less than 10 mV, apart from the ``mid`` nets of the stacked
 gates in clock_driver at the slow corner and three crossings. The settling
 runs at fs, 3.0 V, -20 C with range or chop high were again repeated from
 zero. The table gives the stability and noise benches on these guesses,
-each run by ``signoff sim ... --samples 0`` on gm_core extracted and the
+each run by ``signoff sim ... --samples 0`` (the last three from
+signoff/crossings.toml) on gm_core extracted and the
 other blocks as schematics. Every operating point converged directly,
 without gmin or source stepping and without a transient operating point.
 
