@@ -32,7 +32,7 @@ def simulated_netlists(configuration=SIGNOFF_CONFIGURATION, extracted=EXTRACTED)
     with open(configuration, "rb") as handle:
         table = tomllib.load(handle)
     library = table["library"]
-    drawn = {cell["name"] for cell in table.get("cell", [])
+    drawn = {cell["name"]: cell for cell in table.get("cell", [])
              if cell.get("layout", library.get("layout", ""))}
 
     netlists = {}
@@ -40,7 +40,8 @@ def simulated_netlists(configuration=SIGNOFF_CONFIGURATION, extracted=EXTRACTED)
         if block not in drawn:
             netlists[block] = ROOT / library["schematic"].format(cell=block)
             continue
-        path = extracted / f"{block}.spice"
+        given = drawn[block].get("extracted")
+        path = ROOT / given if given else extracted / f"{block}.spice"
         if not path.is_file():
             raise SystemExit(f"nodeset: {block} has a layout key in {configuration.name}, so sign-off "
                              f"simulates its extracted netlist, and {path} is missing. "

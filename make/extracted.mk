@@ -22,6 +22,10 @@ extracted: all
 	        echo "extracted: $$block has a layout key but no signoff/$$block.toml, so it is not extracted"; \
 	    fi; \
 	done
+	$(PYTHON) spice/lump_coupling.py $(BUILD)/extracted/feedback_divider.spice \
+	    $(BUILD)/extracted/feedback_divider_lumped.spice
 
-# The guess test reads the extracted netlists.
+# The guess test reads the extracted netlists, and sign-off simulates the
+# divider from its lumped netlist.
 test: extracted
+signoff: extracted

@@ -28,12 +28,13 @@ def simulated_netlists(configuration: Path = CONFIGURATION, extracted: Path = EX
     table = tomllib.loads(configuration.read_text())
     library = table["library"]
     default = library.get("layout", "")
-    drawn = {cell["name"] for cell in table.get("cell", []) if cell.get("layout", default)}
+    drawn = {cell["name"]: cell for cell in table.get("cell", []) if cell.get("layout", default)}
 
     netlists = {}
     for block in library["cells"]:
         if block in drawn:
-            path = extracted / f"{block}.spice"
+            given = drawn[block].get("extracted")
+            path = ROOT / given if given else extracted / f"{block}.spice"
             if not path.is_file():
                 pytest.fail(f"{block} is drawn in {configuration.name} and {path} is missing "
                             "(make extracted writes it)")
@@ -183,6 +184,7 @@ def test_drawn_block_is_read_from_its_extracted_netlist():
     netlists = simulated_netlists()
 
     assert netlists["gm_core"] == EXTRACTED / "gm_core.spice"
+    assert netlists["feedback_divider"] == EXTRACTED / "feedback_divider_lumped.spice"
     assert netlists["output_stage"] == ROOT / "spice" / "output_stage.spice"
     assert "gm_core_switch" not in subcircuits_of([netlists["gm_core"]])
 
