@@ -21,7 +21,6 @@
 .param range_select = 0
 .param conv_clocks  = 256
 .param clock_period = 625n
-.param run_edge     = {9.5*clock_period}
 .param conv_edge    = {320.5*clock_period + 5n}
 .param restart      = {323.5*clock_period}
 .param conv_period  = {conv_clocks*clock_period}

@@ -1,15 +1,16 @@
 * ---------------------------------------------------------------------------
-* ramp_harness.spice    Whole circuit from a 10 us supply ramp
+* ramp_harness.spice    Whole circuit from a supply ramp
 * ---------------------------------------------------------------------------
 * The deck that includes this defines range_source and the bridge, and the
-* parameter half, the chopper half-period. EN is tied to the logic supply and
-* CONV stays low, so the range register follows the RANGE pin.
+* parameters half, the chopper half-period, and ramp_time, the time over
+* which both supplies rise. EN is tied to the logic supply and CONV stays
+* low, so the range register follows the RANGE pin.
 
 * ---------------------------------------------------------------------------
 * Ramped supplies and bias
 * ---------------------------------------------------------------------------
-Vdd     vdd         0    pwl(0 0 10u {vdd})
-Vlogic  vdd_logic   0    pwl(0 0 10u {vdd_logic})
+Vdd     vdd         0    pwl(0 0 {ramp_time} {vdd})
+Vlogic  vdd_logic   0    pwl(0 0 {ramp_time} {vdd_logic})
 * bias source of a PMOS mirror, which leaves the pin near VDD while EN is low
 Bbias   vdd         ibias i = 2u*bias_scale*0.5*(1 + tanh((v(vdd, ibias) - 0.1)/0.03))
 Cbias   ibias       0     1p
@@ -25,11 +26,7 @@ Vcontrol control 0 0.5
 Aclock   control clk master_clock
 .model master_clock d_osc(cntl_array=[0 1] freq_array=[1.6e6 1.6e6] duty_cycle=0.5 init_phase=0)
 
-* The sequencer leaves reset at the CLK rising edge 9.5 periods in, and no
-* conversion restarts the chopper.
 .param clock_period = 625n
-.param run_edge     = {9.5*clock_period}
-.param restart      = {run_edge}
 .include benches/sequencer_edges.spice
 
 Rrange  range_source range 1k

@@ -11,8 +11,9 @@
 .include spice/bolmira.spice
 .include benches/fixture.spice
 
-.param half    = 20u
-.param release = 40u
+.param half      = 20u
+.param ramp_time = 10u
+.param release   = 40u
 
 * ---------------------------------------------------------------------------
 * Output-device gates held at 0 V until the release

@@ -1,13 +1,14 @@
 * ---------------------------------------------------------------------------
-* sequencer_edges.spice    Breakpoints ahead of the sequencer's output edges
+* sequencer_edges.spice    Breakpoints ahead of every CLK rising edge
 * ---------------------------------------------------------------------------
 * The co-simulated sequencer cannot step back. When an analog step that
 * spans a CLK edge at which a sequencer output changes is rejected, the
 * sequencer has already moved on, and some runs then stopped with "timestep
-* too small" 1 ns after that edge. These sources put two breakpoints 5 ns
-* ahead of every chopper edge, so each such edge is crossed by a short step
-* that is not rejected. They cover the chopper that runs from the release of
-* EN (run_edge) and the one restarted by the first conversion (restart). The
-* deck defines clock_period, run_edge and restart.
-Vrun_edges      run_edges      0 pulse(0 1 {run_edge-5n} 0.1n 0.1n {32*clock_period-0.2n} {64*clock_period})
-Vrestart_edges  restart_edges  0 pulse(0 1 {restart-5n}  0.1n 0.1n {32*clock_period-0.2n} {64*clock_period})
+* too small" 1 ns after that edge. A sequencer output can change only at a
+* CLK rising edge, so this source puts one breakpoint 5 ns ahead of every
+* one of them, whenever EN is released, and each such edge is crossed by a
+* short step that is not rejected. A repeated PWL sets a breakpoint at each
+* of its points and no other, where a pulse sets one at each of its four
+* corners. The deck defines clock_period and runs CLK from a d_osc with
+* init_phase 0, whose first rising edge is at half a period.
+Vclock_edges  clock_edges  0 pwl(0 0 {clock_period} 0) r=0 td={clock_period/2 - 5n}

@@ -9,7 +9,8 @@
 .include spice/bolmira.spice
 .include benches/fixture.spice
 
-.param half = 20u
+.param half      = 20u
+.param ramp_time = 10u
 
 * ---------------------------------------------------------------------------
 * Range selection and bridge signal

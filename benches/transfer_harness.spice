@@ -15,7 +15,6 @@
 * synchronisers have left reset, and the settling period of the first
 * conversion covers the start-up.
 .param clock_period = 625n
-.param run_edge     = {9.5*clock_period}
 .param conv_edge    = {16.5*clock_period + 5n}
 .param restart      = {19.5*clock_period}
 .param conv_period  = {128*clock_period}

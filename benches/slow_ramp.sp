@@ -1,0 +1,40 @@
+* slow_ramp: whole circuit from a 1 ms supply ramp, EN tied to the logic supply
+* ---------------------------------------------------------------------------
+* slow_ramp.sp    Settling after a slow supply ramp, range L
+* ---------------------------------------------------------------------------
+* EN follows the logic supply, so the sequencer leaves reset halfway up the
+* ramp, at a CLK edge that no bench parameter names.
+
+.include spice/cfia.spice
+.include spice/bolmira.spice
+.include benches/fixture.spice
+
+.param   half      = 20u
+.param   ramp_time = 1m
+.csparam stop_time = {ramp_time + 8*half}
+
+* ---------------------------------------------------------------------------
+* Range L and half of full scale
+* ---------------------------------------------------------------------------
+Vsig    vsig         0 37.5m
+XBRIDGE vdd 0 inp inn vsig fixture_bridge
+Brange  range_source 0 v = v(vdd_logic)
+
+.include benches/ramp_harness.spice
+
+* The outputs, the divider and pair B's gates float while EN is low, so
+* every node gets a shunt conductance.
+.options rshunt=1e12
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+save outp outn
+tran 1u $&stop_time
+wrdata slow_ramp.dat v(outp) v(outn)
+let timepoints = length(time)
+echo "# timepoints $&timepoints"
+rusage time
+.endc
+.end
