@@ -444,3 +444,81 @@ keeps the PMOS-mirror source and its 1 mOhm breaks, and now runs its
 transient at reltol = 2e-4, which costs about half as much CPU time again.
 All 18 runs then ended. The model gain errors were unchanged, and the
 agreement moved by less than 0.0002 %.
+
+24. Breakpoints for any release of EN, and a slow supply ramp
+-------------------------------------------------------------
+
+The breakpoints of item 16 were counted from a CLK edge that each deck
+named, the release of EN at 5 us or the first restart. The slow_ramp bench
+ramps both supplies over 1 ms with EN tied to the logic supply through
+1 kOhm, so EN crosses its threshold halfway up the ramp and the chopper edges
+fall off that grid. With those breakpoints its run at the slow corner stopped
+with "timestep too small" at node inp at 634.3 us.
+
+A sequencer output can change only at a CLK rising edge, so
+benches/sequencer_edges.spice now puts one breakpoint 5 ns ahead of every
+CLK rising edge, from a repeated piecewise-linear source with one point a CLK
+period. ngspice sets a breakpoint at each point of such a source and at each
+of the four corners of a pulse. A first triangle pulse of zero width gave no
+repeating breakpoints, because ngspice takes a zero pulse width as the whole
+run. Its slow ramp at the slow corner stopped at 706.6 us, after d_cosim had
+reported the analog time 40 ns behind the co-simulation at the CLK rising
+edge of 640.94 us. No deck defines run_edge any more, and the ramp harness,
+the power-down deck and the supply deck no longer define restart.
+
+The transfer bench at tt without mismatch
+(``signoff sim signoff/bolmira.toml transfer --corner tt --samples 0``, the
+extracted gm_core and the schematic divider and other blocks, all runs on one
+machine) gave the
+timepoints, analysis times and figures of the following table. A pulse source
+at the CLK period with 0.1 ns edges, which sets four breakpoints a period,
+was measured as the alternative.
+
+=============================  ==========  ========  ============  ============  ===========
+Breakpoints                    Timepoints  Analysis  Gain error H  Gain error L  Offset
+=============================  ==========  ========  ============  ============  ===========
+Chopper edges, item 16         14,580      257 s     -0.007281 %   -0.001524 %   0.00018 uV
+Every CLK rising edge, PWL     17,644      260 s     -0.007446 %   -0.001524 %   -6e-7 uV
+Every CLK rising edge, pulse   49,730      672 s     -0.007446 %   -0.001524 %   -1.3e-6 uV
+=============================  ==========  ========  ============  ============  ===========
+
+The piecewise-linear source is kept. Its 21 % more timepoints cost 1 % more
+analysis time in these runs. The range H gain error moved by 0.00017 %. With it, the start-up bench
+at tt read 11.06 us in range L and 11.82 us in range H, the recovery bench
+4.78 us and the supply bench 168.4 uA, each from one ``signoff sim`` run at
+tt without mismatch.
+
+The slow_ramp bench holds CONV low, selects range L, applies half of full
+scale (37.5 mV) and loads the outputs with the ADC load of the start-up
+bench. benches/ramp_harness.spice takes the ramp time as a parameter, and
+the bench sets rshunt = 1e12 because the outputs float while EN is low. The
+settling time is counted from the end of the ramp and read over the 160 us
+after it. The output common mode follows VDD/2 up the ramp, so the outputs
+come within 15 mV of their final state before the ramp ends, and the figure
+is negative. The row holds it at the slow corner. The runs
+(``signoff sim signoff/bolmira.toml slow_ramp --corner CORNER --samples 0``,
+extracted gm_core, schematic divider and other blocks) gave the following figures.
+
+======  ====================  ==========  ========
+Corner  Settling              Timepoints  Analysis
+======  ====================  ==========  ========
+slow    -10.00 us             22,986      303 s
+tt      stopped at 463.6 us   5,938       115 s
+fast    -8.57 us              25,052      572 s
+======  ====================  ==========  ========
+
+The run at tt stopped with "timestep too small" at node inp while EN was
+still low, at a logic supply of 0.56 V. The same deck with the breakpoints of
+item 16, or with none, stopped within 0.4 us of that time, so the
+breakpoints are not its cause. A run without breakpoints that saved every
+node, and so limited its steps to 0.8 us, passed that time and showed the
+cause. The level shifters of
+the clock driver come up between their states while the logic supply is
+below the threshold of their hv NMOS pull-downs. The chopper shifter resolved
+at 464.0 us and swapped p1 and p2. The EN shifter had come up with on high,
+so the bias lines were live with EN low (nbias at 0.73 V to 0.82 V), and it
+resolved near 488.1 us at a logic supply of 0.586 V. Runs of the deck at
+reltol = 2e-4, at 1e-4, and at 2e-4 with steps of at most 0.25 us passed
+464 us and stopped there.
+The state of the level shifters at power-up belongs to the clock driver and
+is not mended here.
