@@ -485,8 +485,10 @@ Every CLK rising edge, pulse   49,730      672 s     -0.007446 %   -0.001524 %  
 The piecewise-linear source is kept. Its 21 % more timepoints cost 1 % more
 analysis time in these runs. The range H gain error moved by 0.00017 %. With it, the start-up bench
 at tt read 11.06 us in range L and 11.82 us in range H, the recovery bench
-4.78 us and the supply bench 168.4 uA, each from one ``signoff sim`` run at
-tt without mismatch.
+4.78 us, the supply bench 168.4 uA, the power-down bench 0.0021 uA and the
+input bench 0.020 nA and 21.6 MOhm, each from one ``signoff sim`` run at tt
+without mismatch. The recovery row of signoff/crossings.toml read 4.94 us at
+fs_3v0_hot.
 
 The slow_ramp bench holds CONV low, selects range L, applies half of full
 scale (37.5 mV) and loads the outputs with the ADC load of the start-up
