@@ -23,7 +23,6 @@
 .param range_select = 0
 .param conv_clocks  = 128
 .param clock_period = 625n
-.param run_edge     = {9.5*clock_period}
 .param conv_edge    = {64.5*clock_period + 5n}
 .param restart      = {67.5*clock_period}
 .param conv_period  = {conv_clocks*clock_period}

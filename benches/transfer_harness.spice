@@ -17,7 +17,6 @@
 * synchronisers have left reset, and the start-up has settled before the
 * first sample, 27 us after EN.
 .param clock_period = 625n
-.param run_edge     = {9.5*clock_period}
 .param conv_edge    = {16.5*clock_period + 5n}
 .param restart      = {19.5*clock_period}
 .param conv_period  = {64*clock_period}
