@@ -6,6 +6,7 @@
 * ramp, at a CLK edge that no bench parameter names.
 
 .include spice/cfia.spice
+.include benches/wire_loads.spice
 .include spice/bolmira.spice
 .include benches/fixture.spice
 
