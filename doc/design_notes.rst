@@ -713,23 +713,26 @@ so the bias lines were live with EN low (nbias at 0.73 V to 0.82 V), and it
 resolved near 488.1 us at a logic supply of 0.586 V. Runs of the deck at
 reltol = 2e-4, at 1e-4, and at 2e-4 with steps of at most 0.25 us passed
 464 us and stopped there.
-Item 28 gives the level shifters a defined state at power-up.
+Item 28 gives the one attempt to define their state at power-up.
 
 28. Level shifters powering up enabled
 --------------------------------------
 
-The latch of each level shifter was symmetric, so while the logic supply was
-below the threshold of its NMOS pull-downs its state at power-up was set by
+The latch of each level shifter is symmetric, so while the logic supply is
+below the threshold of its NMOS pull-downs its state at power-up is set by
 leakage and mismatch. In the slow ramp at tt the EN shifter came up with on
 high, which turned the bias on with EN low, and the transient stopped where
-the chopper shifter resolved (item 27). The PMOS that pulls out high is now
-half as strong as its partner (l = 4 um against 2 um), so every shifter
-powers up with out low, which is EN, chop, DEM and RANGE at 0. The pull-down
-that sets out low wins more easily, and the one that sets it high still
-overcomes the weaker PMOS. The rising edge of out is slower, which moves a
-chopper edge by a few nanoseconds out of a half-period of 20 us.
+the chopper shifter resolved (item 27).
 
-The slow ramp at tt (``signoff sim signoff/bolmira.toml slow_ramp --corner tt
---samples 0``, extracted gm_core and divider, schematic clock driver) then
-settled 9.46 us before the end of the ramp, from 24,921 timepoints in 467 s
-of analysis.
+One attempt made the PMOS that pulls out high half as strong as its partner
+(l = 4 um against 2 um), so that every shifter would power up with out low.
+The slow ramp at tt then settled 9.46 us before the end of the ramp
+(``signoff sim signoff/bolmira.toml slow_ramp --corner tt --samples 0``,
+extracted gm_core and divider, 24,921 timepoints, 467 s of analysis). At the
+fast corner the same change stopped the slow ramp with "timestep too small"
+at node xclk.xchop.inb at 940.94 us, and the start-up and recovery benches
+at chop_low at 45.94 us, each 0.5 ns after a CLK rising edge, where the
+unchanged circuit ran (slow ramp at fast, -8.74 us). The change was taken
+back. The clock driver keeps its symmetric latches, the slow ramp at tt
+remains a recorded miss, and the power-up state of the shifters is left for
+the landing that draws the clock driver.

@@ -35,7 +35,7 @@ XMinn  inb in vss       vss       sg13_hv_nmos w=0.3u l=0.45u $ minimum, drives 
 
 * Cross-coupled latch
 XMlp   outb out  vdd vdd sg13_hv_pmos w=0.3u l=2u   $ W/L 0.15, so the 1.08 V pull-down wins
-XMrp   out  outb vdd vdd sg13_hv_pmos w=0.3u l=4u   $ half its partner, so out powers up low
+XMrp   out  outb vdd vdd sg13_hv_pmos w=0.3u l=2u   $ same as its partner
 XMln   outb in   vss vss sg13_hv_nmos w=2.4u l=0.45u $ W/L 5.3, 35 times the PMOS
 XMrn   out  inb  vss vss sg13_hv_nmos w=2.4u l=0.45u $ same as its partner
 
