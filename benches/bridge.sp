@@ -23,6 +23,7 @@
 .param range_select = 0
 .param conv_clocks  = 128
 .param clock_period = 625n
+.param run_edge     = {9.5*clock_period}
 .param conv_edge    = {64.5*clock_period + 5n}
 .param restart      = {67.5*clock_period}
 .param conv_period  = {conv_clocks*clock_period}
@@ -57,7 +58,7 @@ XBRIDGE vdd 0 inp inn vsig fixture_bridge
 Vcontrol control 0 0.5
 Aclock   control clk master_clock
 .model master_clock d_osc(cntl_array=[0 1] freq_array=[1.6e6 1.6e6] duty_cycle=0.5 init_phase=0)
-.include benches/sequencer_edges.spice
+.include benches/chopper_edges.spice
 
 Vconv   conv_source   0 pulse(0 {vdd_logic} {conv_edge} 0.2n 0.2n {20*clock_period} {conv_period})
 Vrange  range_source  0 {range_select*vdd_logic}

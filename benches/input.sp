@@ -14,6 +14,7 @@
 .include benches/nodeset_off_bolmira.spice
 
 .param clock_period = 625n
+.param run_edge     = {9.5*clock_period}
 .param conv_edge    = {16.5*clock_period + 5n}
 .param restart      = {19.5*clock_period}
 .param conv_period  = {128*clock_period}
@@ -55,7 +56,7 @@ Vinput_n bridge_n inn 0
 Vcontrol control 0 0.5
 Aclock   control clk master_clock
 .model master_clock d_osc(cntl_array=[0 1] freq_array=[1.6e6 1.6e6] duty_cycle=0.5 init_phase=0)
-.include benches/sequencer_edges.spice
+.include benches/chopper_edges.spice
 
 Vconv   conv_source   0 pulse(0 {vdd_logic} {conv_edge} 0.2n 0.2n {20*clock_period} {conv_period})
 Ven     en_source     0 pwl(0 0 5u 0 5.2u {vdd_logic})

@@ -42,8 +42,12 @@ Vcontrol control 0 0.5
 Aclock   control clk master_clock
 .model master_clock d_osc(cntl_array=[0 1] freq_array=[1.6e6 1.6e6] duty_cycle=0.5 init_phase=0)
 
+* The sequencer leaves reset at the CLK rising edge 9.5 periods in, and no
+* conversion restarts the chopper.
 .param clock_period = 625n
-.include benches/sequencer_edges.spice
+.param run_edge     = {9.5*clock_period}
+.param restart      = {run_edge}
+.include benches/chopper_edges.spice
 Rconv   conv          0      1k
 Vrange  range_source  0      {vdd_logic}
 Rrange  range_source  range  1k

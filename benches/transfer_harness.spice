@@ -17,6 +17,7 @@
 * synchronisers have left reset, and the start-up has settled before the
 * first sample, 27 us after EN.
 .param clock_period = 625n
+.param run_edge     = {9.5*clock_period}
 .param conv_edge    = {16.5*clock_period + 5n}
 .param restart      = {19.5*clock_period}
 .param conv_period  = {64*clock_period}
@@ -52,7 +53,7 @@ XBRIDGE vdd 0 inp inn vsig fixture_bridge
 Vcontrol control 0 0.5
 Aclock   control clk master_clock
 .model master_clock d_osc(cntl_array=[0 1] freq_array=[1.6e6 1.6e6] duty_cycle=0.5 init_phase=0)
-.include benches/sequencer_edges.spice
+.include benches/chopper_edges.spice
 
 Vconv   conv_source   0 pulse(0 {vdd_logic} {conv_edge} 0.2n 0.2n {20*clock_period} {conv_period})
 Vrange  range_source  0 pwl(0 0 {restart+3*conv_period+10u} 0 {restart+3*conv_period+10.2u} {vdd_logic})

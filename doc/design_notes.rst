@@ -715,6 +715,22 @@ reltol = 2e-4, at 1e-4, and at 2e-4 with steps of at most 0.25 us passed
 464 us and stopped there.
 Item 28 gives the one attempt to define their state at power-up.
 
+With the divider simulated from its lumped extraction (item 25), the transfer
+run at tt with one breakpoint a CLK period stopped with "timestep too small"
+at node vdd at 172.19 us, within 1 ns after the restart of conversion 4,
+where chop, DEM and range change together. After a single breakpoint
+ngspice takes a tenth of its last step, which crossed the output edge 1 ns
+after the CLK edge and was rejected. Two breakpoints 0.1 ns apart a period
+keep the step across that edge short, and that run passed (16,347
+timepoints, 336 s of analysis), but the chopper-edge breakpoints of item 16
+gave the same run in 7,838 timepoints and 163 s. The benches that release EN
+at a set time (transfer, full-scale offset, bridge, input, supply and power
+down) therefore keep those breakpoints in benches/chopper_edges.spice, and
+only the ramp harness (startup, recovery and slow ramp), whose EN follows
+the logic supply, takes the two breakpoints of every CLK period from
+benches/sequencer_edges.spice. With them the start-up bench at fast read
+11.16 us and the recovery bench 4.29 us.
+
 28. Level shifters powering up enabled
 --------------------------------------
 
