@@ -637,10 +637,10 @@ without gmin or source stepping and without a transient operating point.
      - not run
 
 Once the divider had its layout key and its lumped extraction (item 25),
-``make nodesets`` was run again. Forty of its 44 settling runs ended, but at
-fs, 3.0 V, -20 C three failed and were queued to repeat from zero, and the
-one with DEM high ran for over 20 CPU-minutes without ending, so the
-regeneration was stopped. The committed guesses are therefore those settled
+``make nodesets`` was run again. Its settling runs at fs, 3.0 V, -20 C with
+range, chop and the base setting failed and were queued to repeat from zero,
+and the one with DEM high ran for over 20 CPU-minutes without ending, so the
+regeneration was stopped before it wrote any guess. The committed guesses are therefore those settled
 with gm_core extracted and the divider as a schematic. They name no node
 inside the divider, the divider's ratio and so every DC voltage outside it
 are the same in both netlists, and the guess test passes on the lumped
