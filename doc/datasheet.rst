@@ -412,6 +412,51 @@ dummies at the row ends. The table gives the figures of its sign-off
 
    gm_core layout.
 
+feedback_divider, the rppd string with its range switches and lead
+capacitors, is drawn by layout/feedback_divider.py as an array of 58 by 11
+identical 1 kOhm units in one orientation, each joined to the next by the
+same Metal1 link. The five strings of the sense sections run through the
+centre rows, the p half left of the centre line and the n half mirrored on
+the right, with the cm tap at the centre. Each outer section is split into
+two parts on opposite corners, so the centroid of the range H section, of
+the whole range L section and of each outer section lies on the array
+centre, and a dummy unit ends every row with a dummy row above and below.
+The switches and the 4 pF lead capacitors sit below the array. The table
+gives the figures of its sign-off (``signoff run
+signoff/feedback_divider.toml`` in the same CI run), with the ratio rows on
+its extracted netlist over 30 mismatch samples at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Area
+     - @@DIV_AREA@@
+   * - Extracted wiring capacitance
+     - @@DIV_WIRING@@
+   * - DRC
+     - no error
+   * - LVS
+     - match
+   * - Rtotal/Rsense against 100, worst of mean ± 3σ
+     - @@DIV_H@@, limit ±0.09 %
+   * - Rtotal/Rsense against 20, worst of mean ± 3σ
+     - @@DIV_L@@, limit ±0.05 %
+
+The amplifier's benches simulate the divider from this extraction with every
+coupling capacitance counted to ground on both of its nets and the dummy
+units left out (spice/lump_coupling.py), because ngspice's default solver
+needs minutes to order the matrix of Magic's 2,300 coupling capacitors and
+.noise cannot run with KLU (design notes, item 29). The metal links
+and crossings are not simulated, because the extraction is of capacitance
+only. Worked by hand, they raise both gains by about 0.007 % and range L by
+another 0.007 % (design notes, item 25).
+
+.. figure:: plots/feedback_divider_layout.png
+
+   feedback_divider layout.
+
 The sequencer goes through the kit's stock OpenROAD flow on
 ihp-sg13g2 (``make flow``) to a routed block of 57 standard cells on a die of
 141 µm by 147 µm. At its slow and fast Liberty corners with a 5 % derate the

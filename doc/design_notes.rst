@@ -762,3 +762,52 @@ unchanged circuit ran (slow ramp at fast, -8.74 us). The change was taken
 back. The clock driver keeps its symmetric latches, the slow ramp at tt
 remains a recorded miss, and the power-up state of the shifters is left for
 the landing that draws the clock driver.
+
+29. Extracted divider too slow for the default solver
+-----------------------------------------------------
+
+Magic's extraction of the drawn divider holds 656 rppd units, 198 of them
+dummies with both heads and the substrate on vss, and 3,187 capacitors, of
+which 2,301 couple two signal nets. ngspice's default solver (SPARSE 1.3)
+spent 7.6 s ordering and 5.4 s factoring the matrix of one operating point of
+the divider alone (the 4 by 4 version of 500 units), where KLU took 0.06 s
+with the same ratios. In the whole circuit, one operating point and one
+noise point of the noise bench at tt took 5.2 CPU-minutes, the inl bench
+9.8, and the stability bench had not ended after 11. The noise analysis
+cannot run with KLU ("Noise simulation is not (yet) supported with 'option
+KLU'"), and the solver could not be switched inside one run.
+
+The coupling network, not the size, makes the ordering slow. The same
+divider netlist with every coupling capacitor counted to ground on both of
+its nets was ordered in 0.1 s by SPARSE, and leaving out the dummies as well
+in 0.04 s. spice/lump_coupling.py writes that netlist from Magic's
+(``make extracted``), and signoff/bolmira.toml and signoff/crossings.toml
+name it as the divider's extraction, which signoff matches against the
+schematic and requires to hold at least half of Magic's capacitance. Counting
+a coupling capacitor in full on both nets adds capacitance wherever the two
+nets move together, as neighbouring string nodes do, so the string loads the
+loop at least as much as drawn. The divider's own configuration keeps
+Magic's netlist and runs its operating points with KLU.
+
+The table gives one transfer run at tt without samples
+(``signoff sim signoff/bolmira.toml transfer --corner tt --samples 0``, 64 CLK
+periods a conversion, chopper-edge breakpoints) with each divider netlist.
+The runs shared the machine with other simulations, so their times compare
+only roughly.
+
+============================  ==========  ========  ============  ============
+Divider                       Timepoints  Analysis  Gain error H  Gain error L
+============================  ==========  ========  ============  ============
+Schematic                     7,855       109 s     -0.0072635 %  -0.0015241 %
+Magic's extraction, SPARSE    7,849       496 s     -0.0072455 %  -0.0015119 %
+Magic's extraction, KLU       7,849       309 s     -0.0072441 %  -0.0015119 %
+Lumped, SPARSE                7,838       163 s     -0.0072332 %  -0.0014973 %
+============================  ==========  ========  ============  ============
+
+The schematic row is of the divider as first sized (range L parts of 12 by
+3 units), Magic's rows of the drawn divider with range H halves of 4 by 4
+units, and the lumped row of the 5 by 5 divider of item 25. At tt the stability bench with the lumped
+divider read 84.27°, 61.56° and 58.62° for range H, range L and the
+common-mode loop, against 84.27°, 61.59° and 58.78° with Magic's netlist
+and KLU, in 23 s, and the noise bench read 31.909 nV/√Hz, as with Magic's
+netlist, in 10 s.

@@ -335,3 +335,109 @@ unless a row names another run.
        alone and without samples.
      - signoff/crossings.toml holds one row, recovery at fs, 3.0 V, 85 °C,
        one run of about a minute: 4.88 us in the CI run
+
+4. Findings of the reviews of the drawn blocks and of the finished specification
+---------------------------------------------------------------------------------
+
+The plan for drawing every block and the macro was reviewed once (V6 to
+V10), and the finished specification was reviewed against its netlists and a
+CI run on a second machine (W9 to W12). V6 to V10 apply to each block as it
+is drawn. gm_core and feedback_divider are drawn, and output_stage,
+folded_cascode, cm_loop, bias, clock_driver and the macro cfia are still to
+come. The table gives each finding with the run that covers it. Figures come
+from the CI run of revision @@REV@@ with gm_core and feedback_divider
+extracted, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - V6
+     - A planted fault on the schematic of a drawn block no longer reaches
+       the simulated netlist.
+     - serious
+     - Done for feedback_divider: the range H sense unit fault draws the
+       longer unit in layout/feedback_divider.py with the generator and
+       netlist, and its build makes the extraction again
+       (``make extracted``). To come for output_stage, whose reference
+       width fault still patches the schematic.
+     - @@V6@@
+   * - V7
+     - The operating-point guesses name nodes that extraction removes.
+     - serious
+     - benches/nodeset.py settles the netlists that sign-off simulates and
+       writes only their nets, and tests/test_nodeset.py fails on any guess
+       that names a node of no bench netlist. Done for gm_core and
+       feedback_divider, to come for the other blocks.
+     - pytest: every guess names a node, and a guess of a node inside a
+       capacitor fails. The guesses were settled with the divider as a
+       schematic, because the regeneration on its extraction stalled at
+       fs, 3.0 V, −20 °C (design notes, item 26, and signoff/pending).
+       @@V7@@
+   * - V8
+     - Block rows at their own 3σ fail by chance.
+     - serious
+     - Block rows run 30 DC samples. The divider's range H halves grew to 5
+       by 5 units and its range L parts to 20 by 5. To come for the
+       folded-cascode sinks and the other blocks.
+     - signoff/feedback_divider.toml: @@V8@@
+   * - V9
+     - The wiring between blocks would vanish from the locked rows.
+     - serious
+     - The loads of fbp, fbn and cm, the nets between the divider and the
+       next blocks, moved from the divider's schematic into
+       benches/wire_loads.spice, which cfia and the block-level benches
+       instantiate and LVS never reads. crossings.toml has the divider's
+       layout key. The other blocks keep theirs until drawn, and the macro's
+       margins come with the macro.
+     - stability at every corner: @@V9@@
+   * - V10
+     - The CPU budget of the drawn blocks.
+     - serious
+     - The transfer run at tt was timed before the divider's layout key
+       landed. Magic's extraction with 2,300 coupling capacitors made
+       ngspice's default solver take minutes for one operating point, so
+       the divider is simulated from its extraction with the coupling
+       counted to ground on both nets and the dummies left out (design
+       notes, item 29).
+     - Transfer at tt without samples: 109 s with the schematic divider,
+       496 s with Magic's extraction, 309 s with it and KLU, 163 s lumped
+       (design notes, item 29). @@V10@@
+   * - W9
+     - The whole-circuit transient runs only where the bench knows when EN
+       is released.
+     - serious
+     - The ramp harness puts two breakpoints ahead of every CLK rising
+       edge, and the benches with a set release keep the chopper-edge
+       breakpoints, which cost half the timepoints. benches/slow_ramp.sp
+       ramps both supplies over 1 ms with EN tied to the logic supply
+       (design notes, item 27).
+     - slow_ramp at slow: @@W9@@. Outside CI at tt the run stops at
+       463.6 us while EN is low, where the chopper level shifter resolves
+       from its power-up state, and one attempt to skew the latch stopped
+       start-up at fast (design notes, item 28). It is a listed miss in
+       signoff/pending. At fast the slow ramp read −8.74 us.
+   * - W10
+     - In power-down the outputs, the divider and the feedback gates float.
+     - minor
+     - Not mended here. The benches that hold EN low keep a shunt
+       conductance on every node.
+     - Not run for this finding.
+   * - W11
+     - CI took 317 CPU-minutes on a slower machine.
+     - serious
+     - The transfer, full-scale offset and model decks convert every 64 CLK
+       periods and the bridge bench every 128, each read whole (design
+       notes, item 24). The transfer run at tt fell from 14,580 to about
+       7,800 timepoints with the gains unchanged within 0.00005 %.
+     - @@W11@@
+   * - W12
+     - An unexplained static offset in the model deck.
+     - minor
+     - Not mended here.
+     - Not run for this finding.

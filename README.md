@@ -174,20 +174,24 @@ and the model, and then the whole sign-off, and prints the pending list:
 
 CI runs `.ci/run`, which installs the Python packages, calls `make test` and
 prints its wall and user time. `make signoff` runs every configuration in
-signoff/: bolmira.toml (the amplifier, kind models), gm_core.toml (the drawn
-gm_core, kind analog) and crossings.toml (the rows kept from the crossings).
-`make bridge-long` runs the bridge bench with conversions of 4096 CLK periods
-at the typical corner in range H, which takes about 35 minutes and is not
-part of sign-off.
+signoff/: bolmira.toml (the amplifier, kind models), gm_core.toml and
+feedback_divider.toml (the drawn blocks, kind analog) and crossings.toml
+(the rows kept from the crossings). `make bridge-long` runs the bridge bench
+with conversions of 4096 CLK periods at the typical corner in range H, which
+takes about 35 minutes and is not part of sign-off.
+
+`make layout` writes the GDS of gm_core and feedback_divider into
+build/layout/, and `make layout-plot` redraws their pictures. `make
+extracted` writes the extracted netlist of every drawn block into
+build/extracted/ with `signoff extract`, and the divider's netlist with its
+coupling capacitance counted to ground, which the benches simulate.
 `make nodesets` regenerates the operating-point guesses of the DC and ac
-benches after a change to a block or a new layout key. It settles the
-netlists that sign-off simulates, so it first runs `make extracted`, which
-writes the extracted netlist of every drawn block into build/extracted/. `make layout` writes the GDS of gm_core
-into build/layout/, and `make layout-plot` redraws its picture. `make logic`
-runs the sequencer's self-checking testbench and reset test in Icarus, and
-`make flow` takes the sequencer through the kit's stock OpenROAD flow into
-build/flow/ (`make flow-plot` redraws its picture). `make plots` redraws the
-datasheet's curves from the run folders of a sign-off run.
+benches after a change to a block or a new layout key, from the netlists
+that sign-off simulates. `make logic` runs the sequencer's self-checking
+testbench and reset test in Icarus, and `make flow` takes the sequencer
+through the kit's stock OpenROAD flow into build/flow/ (`make flow-plot`
+redraws its picture). `make plots` redraws the datasheet's curves from the
+run folders of a sign-off run.
 
 ## 5. Contents
 
@@ -195,8 +199,8 @@ The repository holds the following parts.
 
 | Folder | Contents |
 |---|---|
-| spice/ | Leaf blocks, the analog top and the simulation top |
-| layout/ | Layout script of gm_core |
+| spice/ | Leaf blocks, the divider generator, the analog top, the simulation top and the lumping of extracted coupling |
+| layout/ | Layout scripts of gm_core and feedback_divider and their drawing module |
 | rtl/ | Sequencer and its d_cosim wrapper |
 | logic/ | Sequencer testbench, reset test and their script |
 | flow/ | Stock-flow configuration, constraints and script of the sequencer |
