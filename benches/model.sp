@@ -28,7 +28,10 @@
 .param logic_edge  = 100p
 .param fs_h        = 15m
 .param fs_l        = 75m
-.csparam stop_time = {8*conversion + 2u}
+* The run ends 0.1 us after the last sample, ahead of the chopper and DEM
+* edges that would start a ninth conversion, after one mismatch sample at the
+* slow corner stopped 49 ns after them with "timestep too small".
+.csparam stop_time = {8*conversion - 0.1u}
 
 * ---------------------------------------------------------------------------
 * Supplies and bias

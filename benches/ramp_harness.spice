@@ -44,4 +44,7 @@ Vreset  reset   0 pulse(0 1 0.1u 2n 2n {half/2-0.2u} {half})
 XADCP outp vdd 0 ref track reset fixture_adc
 XADCN outn vdd 0 ref track reset fixture_adc
 
-.options method=gear reltol=5e-4
+* The outputs, the divider and pair B's gates float while EN is low during
+* the ramp, so every node gets a shunt conductance. Without it a start-up run
+* at tt stopped with "timestep too small" at 3.17 us, with VDD near 1 V.
+.options method=gear reltol=5e-4 rshunt=1e12

@@ -23,10 +23,6 @@ Brange  range_source 0 v = v(vdd_logic)
 
 .include benches/ramp_harness.spice
 
-* The outputs, the divider and pair B's gates float while EN is low, so
-* every node gets a shunt conductance.
-.options rshunt=1e12
-
 .control
 set wr_singlescale
 set wr_vecnames

@@ -445,6 +445,14 @@ transient at reltol = 2e-4, which costs about half as much CPU time again.
 All 18 runs then ended. The model gain errors were unchanged, and the
 agreement moved by less than 0.0002 %.
 
+In the first CI run with conversions of 40 us (item 24) and the divider
+extracted, mismatch sample 2 at the slow corner stopped at the IBIAS pin
+49 ns after the chopper and DEM edges at 320 us, which start a ninth
+conversion that the deck does not read. The deck now ends 0.1 us after its
+last sample, at 319.9 us, and slow samples 1 and 2 then ran
+(``signoff sim signoff/bolmira.toml model --corner slow --samples 2``), with
+model agreements of 0.0028 % and 0.0071 %.
+
 24. Transfer runs over the CPU budget of a slower machine
 ---------------------------------------------------------
 
@@ -740,6 +748,16 @@ only the ramp harness (startup, recovery and slow ramp), whose EN follows
 the logic supply, takes the two breakpoints of every CLK period from
 benches/sequencer_edges.spice. With them the start-up bench at fast read
 11.16 us and the recovery bench 4.29 us.
+
+In the first CI run with them, the start-up bench at tt stopped with
+"timestep too small" at node inp at 3.17 us, with VDD near 1 V and EN still
+low. The same run with the chopper-edge breakpoints passed, and so did the
+run with the new breakpoints and a shunt conductance on every node
+(rshunt = 1e12), which the slow ramp already had for the nodes that float
+while EN is low. The ramp harness now sets it for all three benches. Start-up
+then read 10.93 us to 11.77 us at tt, 10.90 us at slow and 11.16 us at fast,
+and recovery 5.96 us at slow and 4.28 us at fast, each from one run without
+samples.
 
 28. Level shifters powering up enabled
 --------------------------------------

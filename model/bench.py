@@ -26,7 +26,7 @@ RECORD         = "model_transfer.dat"
 TIMING      = transfer.Timing(settle=0.0, periods=1, half_period=20e-6, lead=0.2e-6, start=0.0)
 ORDER       = "sign"
 FIRST_STATE = 0
-END         = 8 * TIMING.segment_length + 2e-6
+END         = 8 * TIMING.segment_length - 0.1e-6
 
 
 # ---------------------------------------------------------------------------

@@ -425,7 +425,7 @@ def test_bench_command_fails_on_short_record(tmp_path, write_record, capsys):
 def test_bench_command_fails_on_record_cut_at_a_row(tmp_path, write_record, capsys):
     folder = run_folder(tmp_path, write_record)
     record = transistor_record(TRANSISTOR_GAINS)
-    cut = {name: column[record["time"] <= 8 * bench.TIMING.segment_length] for name, column in record.items()}
+    cut = {name: column[record["time"] <= bench.END - 0.5e-6] for name, column in record.items()}
     write_record(cut, name=bench.RECORD)
 
     assert bench.main(["--folder", str(folder), "--read"]) == 1
