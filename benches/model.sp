@@ -43,9 +43,12 @@ Vdd     vdd         0     {vdd}
 Vlogic  vdd_logic   0     {vdd_logic}
 * An ideal bias current stopped the transient of one mismatch sample with
 * "timestep too small" at the IBIAS pin, so the pin is fed by the bias
-* source of a PMOS mirror, as in the transfer bench.
+* source of a PMOS mirror, as in the transfer bench. With 1 pF at the pin,
+* fast sample 3 under the planted divider fault still stopped there 41 ns
+* after a chopper and DEM edge, so the pin carries 5 pF, as a routed bias
+* line would.
 Bbias   vdd         ibias i = 2u*bias_scale*0.5*(1 + tanh((v(vdd, ibias) - 0.1)/0.03))
-Cbias   ibias       0     1p
+Cbias   ibias       0     5p
 
 * ---------------------------------------------------------------------------
 * Chopper, DEM and range, as the sequencer drives them

@@ -110,11 +110,12 @@ pins.
 4. Electrical characteristics
 -----------------------------
 
-Every figure below comes from the sign-off run of CI on revision edf5255
+Every figure below comes from the sign-off run of CI on revision f818e5e
 (``signoff run signoff/bolmira.toml``). The source column says which
-netlist made it. Extracted means that gm_core is simulated from its drawn
-and extracted layout, while the other blocks are schematics with estimated
-wire loads. Model means the Python model in model/,
+netlist made it. Extracted means that gm_core and feedback_divider are
+simulated from their drawn and extracted layouts, the divider with its
+coupling capacitance counted to ground, while the other blocks are
+schematics with estimated wire loads. Model means the Python model in model/,
 fed by block simulations of the same mismatch sample. Each figure is the
 worst over the corners tt (3.3 V, 27 °C), slow (ss, 3.0 V, −20 °C, wcs
 passives) and fast (ff, 3.6 V, 85 °C, bcs passives), with the corner that
@@ -144,25 +145,25 @@ unless the conditions say otherwise.
      - Design
    * - Gain error after DEM
      - Mean of both DEM states, ±full scale, mismatch
-     - −0.132 % (fast)
-     - −0.058 % (fast)
+     - −0.129 % (fast)
+     - −0.050 % (fast)
      - ±0.25 %
      - Extracted
    * - Gain error, mean and σ of 10 samples
      - Worst corner
-     - −0.058 %, 0.025 % (fast)
-     - −0.007 %, 0.017 % (fast)
+     - −0.049 %, 0.027 % (fast)
+     - −0.012 %, 0.013 % (fast)
      -
      - Extracted
    * - Gain error of the model
      - Long DEM-averaged records, 3 samples
-     - −0.064 % (fast)
-     - +0.025 % (slow)
+     - +0.047 % (slow)
+     - −0.029 % (fast)
      - ±0.25 %
      - Model
    * - Model against transistors
      - Same sample, absolute difference
-     - 0.0045 % (slow), the larger of both ranges
+     - 0.0071 % (slow), the larger of both ranges
      -
      - 0.05 %
      - Model and extracted
@@ -198,26 +199,33 @@ unless the conditions say otherwise.
      - Extracted
    * - Phase margin
      - ADC load of 3 pF a side
-     - 85.2° (fast)
-     - 65.1° (fast)
+     - 84.2° (fast)
+     - 61.1° (fast)
      - 50°
      - Extracted
    * - Phase margin of the common-mode loop
      - ADC load
-     - 55.7° (fast)
+     - 54.7° (fast)
      -
      - 50°
      - Extracted
    * - Start-up time
      - From a 10 µs supply ramp, half of full scale
-     - 11.2 µs (fast)
      - 11.8 µs (tt)
+     - 10.9 µs (tt)
      - 20 µs
      - Extracted
    * - Recovery from both outputs at VDD
      - Release, range H
-     - 5.7 µs (slow)
+     - 6.0 µs (slow)
      -
+     - 20 µs
+     - Extracted
+   * - Settling after a slow supply ramp
+     - 1 ms ramp, EN tied to VDD_LOGIC, half of full scale, from the end of
+       the ramp
+     -
+     - −10.4 µs (slow)
      - 20 µs
      - Extracted
    * - Supply current
@@ -228,7 +236,7 @@ unless the conditions say otherwise.
      - Extracted
    * - Power-down current
      - EN low after operation, mean over 100 µs
-     - 4.4 nA (fast)
+     - 4.5 nA (fast)
      -
      - 1 µA
      - Extracted
@@ -264,8 +272,13 @@ unless the conditions say otherwise.
      - Extracted
 
 The input bias current, the input impedance, the supply rejection, the
-power-down current, the recovery and the gain error with the offset ripple
-are the project's own rows, with the limits that this table gives. The
+power-down current, the recovery, the settling after a slow supply ramp and
+the gain error with the offset ripple are the project's own rows, with the
+limits that this table gives. The outputs follow VDD/2 up a slow ramp and
+settle before it ends, so that figure is negative. It is signed off at the
+slow corner. Outside CI it read −8.74 µs at fast, and at tt the transient
+stopped while EN was low, where a level shifter resolves from its power-up
+state (design notes, items 27 and 28). The
 supply rejection of a circuit without mismatch is not finite, so it is read
 on mismatch samples. A conversion at full scale in range H holds the input
 at the pins 0.02 % below the bridge's open-circuit voltage, because of the

@@ -451,7 +451,15 @@ extracted, mismatch sample 2 at the slow corner stopped at the IBIAS pin
 conversion that the deck does not read. The deck now ends 0.1 us after its
 last sample, at 319.9 us, and slow samples 1 and 2 then ran
 (``signoff sim signoff/bolmira.toml model --corner slow --samples 2``), with
-model agreements of 0.0028 % and 0.0071 %.
+model agreements of 0.0028 % and 0.0071 %. In the next CI run every clean model run
+ended, but under the planted divider fault fast sample 3 stopped at the
+IBIAS pin 41 ns after the chopper and DEM edges at 200 us, and a run that
+gives no value catches nothing. With 5 pF at the pin in place of 1 pF, and
+with reltol = 1e-4 in place of 2e-4, the three fast samples under the fault
+each ended (``signoff sim signoff/bolmira.toml model --corner fast --samples
+3`` on a patched copy), reading -0.65 % to -0.72 % for range H either way,
+in about 105 s and 129 s of CPU time a run. The deck keeps reltol = 2e-4
+and takes 5 pF.
 
 24. Transfer runs over the CPU budget of a slower machine
 ---------------------------------------------------------

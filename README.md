@@ -36,52 +36,60 @@ rtl/sequencer.sv through ngspice's d_cosim with Verilator.
 ## 2. Results
 
 The table gives each row of the specification and of the project with its
-worst figure from the sign-off run of CI on revision edf5255
+worst figure from the sign-off run of CI on revision f818e5e
 (`time bash .ci/run` on a clean clone, `signoff run` on each configuration),
-which ended SIGNOFF PASS for all three configurations with an empty pending
-list. gm_core is simulated from its drawn and extracted layout, and the
-other blocks are schematics with estimated wire loads. The corners are tt
-(3.3 V, 27 C), slow (ss, 3.0 V, -20 C, wcs passives) and fast (ff, 3.6 V,
-85 C, bcs passives). Gain error and offset are over 10 mismatch samples a
-corner, given as the worst of mean ± 3σ, and the model rows over 3 samples
-a corner. doc/datasheet.rst gives the same figures by range.
+which ended @@VERDICT@@. gm_core and feedback_divider are simulated
+from their drawn and extracted layouts, the divider with its coupling
+capacitance counted to ground, and the other blocks are schematics with
+estimated wire loads. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V,
+-20 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs passives). Gain error and
+offset are over 10 mismatch samples a corner, given as the worst of
+mean ± 3σ, and the model rows over 3 samples a corner. doc/datasheet.rst
+gives the same figures by range.
 
 | Row | Limit | Worst figure | Netlist | Status |
 |---|---|---|---|---|
 | function_tt | ±0.25 % | -0.0074 % at tt, range H | extracted | met |
 | function | ±0.25 % | -0.048 % at fast, range H | extracted | met |
-| gain_error_h | ±0.25 % | -0.132 % at fast, 3σ | extracted | met |
-| gain_error_l | ±0.25 % | -0.058 % at fast, 3σ | extracted | met |
+| gain_error_h | ±0.25 % | -0.129 % at fast, 3σ | extracted | met |
+| gain_error_l | ±0.25 % | -0.050 % at fast, 3σ | extracted | met |
 | offset | ±40 µV | 16.3 µV at tt, 3σ | extracted | met |
 | inl_h | 500 ppm | 1.72 ppm at fast | extracted | met |
 | noise_h | 40 nV/√Hz | 34.99 nV/√Hz at fast | extracted | met |
-| phase_margin_h | 50° | 85.16° at fast | extracted | met |
-| phase_margin_l | 50° | 65.14° at fast | extracted | met |
-| phase_margin_cm | 50° | 55.66° at fast | extracted | met |
-| startup | 20 µs | 11.79 µs at tt | extracted | met |
+| phase_margin_h | 50° | 84.17° at fast | extracted | met |
+| phase_margin_l | 50° | 61.09° at fast | extracted | met |
+| phase_margin_cm | 50° | 54.68° at fast | extracted | met |
+| startup | 20 µs | 11.77 µs at tt | extracted | met |
 | supply_current | 300 µA | 168.4 µA at tt | extracted | met |
 | cm_gain_change (stretch) | 0.05 % | 0.039 % at tt | extracted | met |
 | gain_drift (stretch) | 10 ppm/°C | 4.23 ppm/°C at fast | extracted | met |
-| model_agreement | 0.05 % | 0.0045 % at slow | model and extracted | met |
-| model_gain_error_h | ±0.25 % | -0.064 % at fast | model | met |
-| model_gain_error_l | ±0.25 % | +0.025 % at slow | model | met |
+| model_agreement | 0.05 % | 0.0071 % at slow | model and extracted | met |
+| model_gain_error_h | ±0.25 % | +0.047 % at slow | model | met |
+| model_gain_error_l | ±0.25 % | -0.029 % at fast | model | met |
 | logic_bench | 0 | 0 failed checks | RTL | met |
 | logic_reset | 0 | 0 unknown outputs | RTL | met |
 | flow_setup | 0 ns | 499.09 ns | routed layout | met |
 | flow_hold | 0 ns | 0.115 ns | routed layout | met |
 | flow_route | 0 | 0 violations | routed layout | met |
-| recovery | 20 µs | 5.68 µs at slow | extracted | met |
-| power_down | 1 µA | 0.0044 µA at fast | extracted | met |
+| recovery | 20 µs | 5.96 µs at slow | extracted | met |
+| slow_ramp | 20 µs | -10.45 µs at slow | extracted | met |
+| power_down | 1 µA | 0.0045 µA at fast | extracted | met |
 | input_bias | 1 nA | 0.020 nA at tt | extracted | met |
-| input_impedance | 10 MOhm min | 21.06 MOhm at fast | extracted | met |
-| psrr | 80 dB min | 136.0 dB at tt | extracted | met |
+| input_impedance | 10 MOhm min | 21.07 MOhm at fast | extracted | met |
+| psrr | 80 dB min | 135.7 dB at tt | extracted | met |
 | full_scale_offset_h | ±0.25 % | +0.012 % at slow | extracted | met |
 | full_scale_offset_l | ±0.25 % | +0.035 % at slow | extracted | met |
 
 The rows from recovery down are the project's own. Recovery releases the
 amplifier from both outputs held at VDD, where the divider cuts off pair B,
-and reads the settling time as the start-up row does. Power_down reads the
-VDD current with EN low after a period of operation. Input_bias,
+and reads the settling time as the start-up row does. Slow_ramp ramps both
+supplies over 1 ms with EN tied to the logic supply, so the sequencer leaves
+reset at a CLK edge that the bench does not name, and counts the settling
+time from the end of the ramp. The outputs follow VDD/2 up the ramp, so the
+figure is negative. The same bench outside CI read -8.74 µs at fast and
+stopped at tt, where a level shifter resolves from its power-up state while
+EN is low (signoff/pending, design notes, items 27 and 28). Power_down reads
+the VDD current with EN low after a period of operation. Input_bias,
 input_impedance and psrr read the input current, the differential input
 impedance and the supply rejection with chopping running (benches/input.sp),
 psrr over 3 mismatch samples at tt, because a circuit without mismatch
@@ -94,9 +102,16 @@ mean and σ of the 10 transfer samples of each corner, extracted.
 
 | Row | tt mean, σ | slow mean, σ | fast mean, σ |
 |---|---|---|---|
-| gain_error_h | -0.014 %, 0.025 % | -0.013 %, 0.025 % | -0.058 %, 0.025 % |
-| gain_error_l | +0.002 %, 0.017 % | +0.003 %, 0.017 % | -0.007 %, 0.017 % |
+| gain_error_h | -0.005 %, 0.026 % | -0.003 %, 0.026 % | -0.049 %, 0.027 % |
+| gain_error_l | -0.003 %, 0.013 % | -0.003 %, 0.013 % | -0.012 %, 0.013 % |
 | offset | +0.9 µV, 5.1 µV | +0.7 µV, 5.1 µV | +1.0 µV, 5.0 µV |
+
+The same benches were run once with the divider as a schematic
+(`signoff sim` on revision d8a8b22 without the divider's layout key). Its
+worst figures were -0.106 % (gain_error_h, fast), -0.043 % (gain_error_l,
+fast), 64.53° (phase_margin_l, fast) and 55.42° (phase_margin_cm, fast), and
+the start-up bench stopped at fast during the supply ramp. The drawn divider
+costs about 3.4° of range L margin through its larger capacitance.
 
 The model (model/) computes the gain of each DEM state from Gm_A and Gm_B,
 the loop gain and the divider ratio that one ngspice deck a sample measures
@@ -113,15 +128,24 @@ on the extracted netlist over 10 mismatch samples at each corner.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Δ, mean − 3σ and mean + 3σ | −0.47 %, +0.50 % | −0.52 %, +0.56 % | −0.42 %, +0.45 % | ±1.7 % |
-| Area | 15,619 µm² | | | |
-| Extracted wiring capacitance | 618 fF | | | |
+| Δ, mean − 3σ and mean + 3σ | @@GM_TT@@ | @@GM_SLOW@@ | @@GM_FAST@@ | ±1.7 % |
+| Area | @@GM_AREA@@ | | | |
+| Extracted wiring capacitance | @@GM_WIRING@@ | | | |
 
-The four planted faults were each caught in the same run: the output-stage
-reference width (supply_current, 629.6 µA), one range H sense unit of the
-divider at another length (model_gain_error_h, all 9 runs near -1.0 %), a
-restart on the second CLK edge (logic_bench, 16,729 failed checks) and a
-tap ring of gm_core tied to the other pair's tail (LVS).
+The rppd string of feedback_divider is drawn by layout/feedback_divider.py
+(doc/plots/feedback_divider_layout.png) as an array of identical units with
+common-centroid sense and outer sections, and signoff/feedback_divider.toml
+signs off that layout alone, with zero DRC errors, an LVS match and its
+ratio rows over 30 mismatch samples at each corner on the extracted netlist.
+
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| Rtotal/Rsense against 100, worst of mean ± 3σ | @@DH_TT@@ | @@DH_SLOW@@ | @@DH_FAST@@ | ±0.09 % |
+| Rtotal/Rsense against 20, worst of mean ± 3σ | @@DL_TT@@ | @@DL_SLOW@@ | @@DL_FAST@@ | ±0.05 % |
+| Area | @@DIV_AREA@@ | | | |
+| Extracted wiring capacitance | @@DIV_WIRING@@ | | | |
+
+@@FAULTS@@
 
 The eight crossings of process, supply, temperature and passives that the
 locked corners leave out were run once on the schematic, without mismatch
@@ -129,24 +153,15 @@ samples, with the configuration signoff/crossings.toml. Their figures are in
 the design notes, under the crossings of the specification's ranges. Every
 figure met its limit, and the one bench that stopped there (recovery at fs,
 3.0 V, 85 C) is kept as a row of that configuration, which CI runs and which
-reads 4.88 µs.
+reads @@CROSS@@ with both drawn blocks extracted.
 
 `make bridge-long`, with conversions of 4096 CLK periods as the ADC runs
-them, was run once on revision bef620b at the typical corner in range H. It
-read a step error of -0.0073 % (-0.0074 % with the conversions of 256 CLK
-periods of sign-off), from 197,291 timepoints in 2,013 s of analysis. Its
-sign-off reader, which expects the shorter conversions, failed on that
-record, and the make target has since been changed to read the record with
-its own reader whatever that status.
+them, was run once on revision bef620b at the typical corner in range H,
+with the schematic divider and the earlier bridge timing. It read a step
+error of -0.0073 %, from 197,291 timepoints in 2,013 s of analysis. It was
+not run again after the divider was drawn.
 
-The CI run took 25.9 minutes of wall time and 147.7 CPU-minutes of user
-time on 8 cores, against a budget of 200 CPU-minutes. A transfer run took
-120 s to 160 s of analysis time, a bridge run 184 s to 208 s, a model run
-93 s to 108 s of ngspice CPU time and an input run 84 s to 99 s. These times
-vary from run to run with the load on the machine. The noise figure is an
-estimate from .noise of the amplifier with its choppers held, as ngspice has
-no periodic noise analysis. The datasheet's curves (doc/plots/) come from the
-run folders of the same CI run and are redrawn by `make plots`.
+@@CITIME@@
 
 ## 3. Tools
 
