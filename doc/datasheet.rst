@@ -110,7 +110,7 @@ pins.
 4. Electrical characteristics
 -----------------------------
 
-Every figure below comes from the sign-off run of CI on revision f818e5e
+Every figure below comes from the sign-off run of CI on revision 06b0386
 (``signoff run signoff/bolmira.toml``). The source column says which
 netlist made it. Extracted means that gm_core and feedback_divider are
 simulated from their drawn and extracted layouts, the divider with its
@@ -364,8 +364,8 @@ the sequencer is known.
 -----------------
 
 The curves come from the run folders of the same CI run at the typical
-corner, with gm_core extracted, and ``make plots`` draws them with the
-generators in doc/plots/.
+corner, with gm_core and feedback_divider extracted, and ``make plots``
+draws them with the generators in doc/plots/.
 
 .. figure:: plots/transfer_inl.png
 
@@ -445,17 +445,17 @@ its extracted netlist over 30 mismatch samples at each corner.
    * - Figure
      - Value
    * - Area
-     - @@DIV_AREA@@
+     - 180,926 µm²
    * - Extracted wiring capacitance
-     - @@DIV_WIRING@@
+     - 11,783 fF
    * - DRC
      - no error
    * - LVS
      - match
    * - Rtotal/Rsense against 100, worst of mean ± 3σ
-     - @@DIV_H@@, limit ±0.09 %
+     - −0.052 % to +0.054 % (tt), limit ±0.09 %
    * - Rtotal/Rsense against 20, worst of mean ± 3σ
-     - @@DIV_L@@, limit ±0.05 %
+     - −0.029 % to +0.033 % (slow), limit ±0.05 %
 
 The amplifier's benches simulate the divider from this extraction with every
 coupling capacitance counted to ground on both of its nets and the dummy
@@ -484,21 +484,23 @@ violation is left after detailed routing.
 ---------------
 
 ``signoff run`` judges every row of the specification and the project's own
-rows on each configuration in signoff/. In the CI run of edf5255 the
-amplifier, gm_core and the crossings configurations each ended SIGNOFF PASS,
-and the list of open items (signoff/pending) was empty. The
-sequencer's testbench found no failed check against its reference model, and
-the reset test no unknown output after three CLK rising edges. Four planted
-faults were each caught: a wrong output-stage reference width (supply
-current), one range H sense unit of the divider at another length (model
-gain error of range H), a restart on the second CLK edge (logic bench), and
-a tap ring of gm_core tied to the other pair's tail (LVS).
+rows on each configuration in signoff/. In the CI run of 06b0386 the
+amplifier, gm_core, feedback_divider and the crossings configurations each
+ended @@VERDICTS@@. The list of open items (signoff/pending) holds three
+rows of the project's own: the slow supply ramp at tt, which stops while EN
+is low, the CI time, which is over its budget on the slowest machine seen,
+and the operating-point guesses, which were settled with the divider as a
+schematic. The sequencer's testbench found no failed check against its
+reference model, and the reset test no unknown output after three CLK
+rising edges. @@FAULTS_DS@@
 
 The eight crossings of process, supply, temperature and passives that the
 locked corners leave out were run once on the schematic without mismatch,
-and met every row (design notes, item 19). The conversions of 4096 CLK
-periods that the ADC runs were simulated once, outside sign-off, at the
-typical corner in range H, and read a pressure step error of −0.0073 %. The
-noise figure is an estimate from .noise, and no periodic noise analysis was
-run. The mismatch spread was not run at the crossings, and the sequencer's
-synthesised netlist was not simulated.
+and met every row (design notes, item 19). They were not run again with the
+divider drawn, except the recovery row kept in signoff/crossings.toml. The
+conversions of 4096 CLK periods that the ADC runs were simulated once,
+outside sign-off, at the typical corner in range H with the schematic
+divider, and read a pressure step error of −0.0073 %. The noise figure is an
+estimate from .noise, and no periodic noise analysis was run. The mismatch
+spread was not run at the crossings, and the sequencer's synthesised netlist
+was not simulated.

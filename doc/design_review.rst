@@ -345,7 +345,7 @@ CI run on a second machine (W9 to W12). V6 to V10 apply to each block as it
 is drawn. gm_core and feedback_divider are drawn, and output_stage,
 folded_cascode, cm_loop, bias, clock_driver and the macro cfia are still to
 come. The table gives each finding with the run that covers it. Figures come
-from the CI run of revision @@REV@@ with gm_core and feedback_divider
+from the CI run of revision 06b0386 with gm_core and feedback_divider
 extracted, unless a row names another run.
 
 .. list-table::
@@ -378,14 +378,17 @@ extracted, unless a row names another run.
        capacitor fails. The guesses were settled with the divider as a
        schematic, because the regeneration on its extraction stalled at
        fs, 3.0 V, −20 °C (design notes, item 26, and signoff/pending).
-       @@V7@@
+       The stability and noise benches printed their figures at every
+       corner in the CI run, which they do only with the outputs at VDD/2.
    * - V8
      - Block rows at their own 3σ fail by chance.
      - serious
      - Block rows run 30 DC samples. The divider's range H halves grew to 5
        by 5 units and its range L parts to 20 by 5. To come for the
        folded-cascode sinks and the other blocks.
-     - signoff/feedback_divider.toml: @@V8@@
+     - signoff/feedback_divider.toml: ratio_h within −0.052 % and
+       +0.054 % and ratio_l within −0.029 % and +0.033 % at every corner,
+       against 0.09 % and 0.05 %, each with more than a fifth to spare.
    * - V9
      - The wiring between blocks would vanish from the locked rows.
      - serious
@@ -395,7 +398,10 @@ extracted, unless a row names another run.
        instantiate and LVS never reads. crossings.toml has the divider's
        layout key. The other blocks keep theirs until drawn, and the macro's
        margins come with the macro.
-     - stability at every corner: @@V9@@
+     - stability at every corner: 84.17°, 61.09° and 54.68° at fast for
+       range H, range L and the common-mode loop, against 84.96°, 64.53°
+       and 55.42° with the divider as a schematic (``signoff sim`` on
+       d8a8b22). The common-mode margin keeps 4.7° above its limit.
    * - V10
      - The CPU budget of the drawn blocks.
      - serious
@@ -417,7 +423,7 @@ extracted, unless a row names another run.
        breakpoints, which cost half the timepoints. benches/slow_ramp.sp
        ramps both supplies over 1 ms with EN tied to the logic supply
        (design notes, item 27).
-     - slow_ramp at slow: @@W9@@. Outside CI at tt the run stops at
+     - slow_ramp at slow: settled 10.45 us before the end of the ramp. Outside CI at tt the run stops at
        463.6 us while EN is low, where the chopper level shifter resolves
        from its power-up state, and one attempt to skew the latch stopped
        start-up at fast (design notes, item 28). It is a listed miss in

@@ -36,7 +36,7 @@ rtl/sequencer.sv through ngspice's d_cosim with Verilator.
 ## 2. Results
 
 The table gives each row of the specification and of the project with its
-worst figure from the sign-off run of CI on revision f818e5e
+worst figure from the sign-off run of CI on revision 06b0386
 (`time bash .ci/run` on a clean clone, `signoff run` on each configuration),
 which ended @@VERDICT@@. gm_core and feedback_divider are simulated
 from their drawn and extracted layouts, the divider with its coupling
@@ -128,9 +128,9 @@ on the extracted netlist over 10 mismatch samples at each corner.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Δ, mean − 3σ and mean + 3σ | @@GM_TT@@ | @@GM_SLOW@@ | @@GM_FAST@@ | ±1.7 % |
-| Area | @@GM_AREA@@ | | | |
-| Extracted wiring capacitance | @@GM_WIRING@@ | | | |
+| Δ, mean − 3σ and mean + 3σ | −0.47 %, +0.50 % | −0.52 %, +0.56 % | −0.42 %, +0.45 % | ±1.7 % |
+| Area | 15,619 µm² | | | |
+| Extracted wiring capacitance | 618 fF | | | |
 
 The rppd string of feedback_divider is drawn by layout/feedback_divider.py
 (doc/plots/feedback_divider_layout.png) as an array of identical units with
@@ -140,10 +140,10 @@ ratio rows over 30 mismatch samples at each corner on the extracted netlist.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Rtotal/Rsense against 100, worst of mean ± 3σ | @@DH_TT@@ | @@DH_SLOW@@ | @@DH_FAST@@ | ±0.09 % |
-| Rtotal/Rsense against 20, worst of mean ± 3σ | @@DL_TT@@ | @@DL_SLOW@@ | @@DL_FAST@@ | ±0.05 % |
-| Area | @@DIV_AREA@@ | | | |
-| Extracted wiring capacitance | @@DIV_WIRING@@ | | | |
+| Rtotal/Rsense against 100, worst of mean ± 3σ | −0.052 %, +0.054 % | −0.052 %, +0.054 % | −0.052 %, +0.054 % | ±0.09 % |
+| Rtotal/Rsense against 20, worst of mean ± 3σ | −0.029 %, +0.033 % | −0.029 %, +0.033 % | −0.029 %, +0.033 % | ±0.05 % |
+| Area | 180,926 µm² | | | |
+| Extracted wiring capacitance | 11,783 fF | | | |
 
 @@FAULTS@@
 
@@ -153,7 +153,7 @@ samples, with the configuration signoff/crossings.toml. Their figures are in
 the design notes, under the crossings of the specification's ranges. Every
 figure met its limit, and the one bench that stopped there (recovery at fs,
 3.0 V, 85 C) is kept as a row of that configuration, which CI runs and which
-reads @@CROSS@@ with both drawn blocks extracted.
+reads 5.22 µs with both drawn blocks extracted.
 
 `make bridge-long`, with conversions of 4096 CLK periods as the ADC runs
 them, was run once on revision bef620b at the typical corner in range H,
