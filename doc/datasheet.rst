@@ -163,7 +163,7 @@ unless the conditions say otherwise.
      - Model
    * - Model against transistors
      - Same sample, absolute difference
-     - 0.0071 % (slow), the larger of both ranges
+     - 0.0072 % (slow), the larger of both ranges
      -
      - 0.05 %
      - Model and extracted
@@ -486,13 +486,17 @@ violation is left after detailed routing.
 ``signoff run`` judges every row of the specification and the project's own
 rows on each configuration in signoff/. In the CI run of 06b0386 the
 amplifier, gm_core, feedback_divider and the crossings configurations each
-ended @@VERDICTS@@. The list of open items (signoff/pending) holds three
+ended SIGNOFF PASS. The list of open items (signoff/pending) holds three
 rows of the project's own: the slow supply ramp at tt, which stops while EN
 is low, the CI time, which is over its budget on the slowest machine seen,
 and the operating-point guesses, which were settled with the divider as a
 schematic. The sequencer's testbench found no failed check against its
 reference model, and the reset test no unknown output after three CLK
-rising edges. @@FAULTS_DS@@
+rising edges. Four planted faults were each caught: a wrong output-stage
+reference width (supply current), one range H sense unit of the divider
+drawn longer in its layout script (model gain error of range H), a restart
+on the second CLK edge (logic bench), and a tap ring of gm_core tied to the
+other pair's tail (LVS).
 
 The eight crossings of process, supply, temperature and passives that the
 locked corners leave out were run once on the schematic without mismatch,

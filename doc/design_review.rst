@@ -366,7 +366,9 @@ extracted, unless a row names another run.
        netlist, and its build makes the extraction again
        (``make extracted``). To come for output_stage, whose reference
        width fault still patches the schematic.
-     - @@V6@@
+     - Both circuit faults caught in the CI run: model_gain_error_h from
+       −0.61 % to −0.72 % in all 9 runs with the longer unit drawn, and
+       supply_current at 629.6 µA.
    * - V7
      - The operating-point guesses name nodes that extraction removes.
      - serious
@@ -413,7 +415,8 @@ extracted, unless a row names another run.
        notes, item 29).
      - Transfer at tt without samples: 109 s with the schematic divider,
        496 s with Magic's extraction, 309 s with it and KLU, 163 s lumped
-       (design notes, item 29). @@V10@@
+       (design notes, item 29). The CI run took 204.9 CPU-minutes with
+       both blocks extracted.
    * - W9
      - The whole-circuit transient runs only where the bench knows when EN
        is released.
@@ -441,7 +444,11 @@ extracted, unless a row names another run.
        periods and the bridge bench every 128, each read whole (design
        notes, item 24). The transfer run at tt fell from 14,580 to about
        7,800 timepoints with the gains unchanged within 0.00005 %.
-     - @@W11@@
+     - ``time bash .ci/run`` on a clean clone of 06b0386: 39.7 minutes of
+       wall time and 204.9 CPU-minutes of user time. The old transfer run
+       at tt took 251 s to 289 s on this machine, so the budget is 152 to
+       175 CPU-minutes here and is not met. It stays on the pending list,
+       with the largest items in the README.
    * - W12
      - An unexplained static offset in the model deck.
      - minor

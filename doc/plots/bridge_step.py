@@ -8,7 +8,7 @@ from measure import bridge, chopper, waveform
 from records import arguments, run_folder
 
 TIMING = bridge.Timing(half_period=20e-6, halves=4, lead=0.2e-6)
-END    = 844.1875e-6
+END    = 364.1875e-6
 
 
 def main() -> None:
@@ -35,7 +35,7 @@ def main() -> None:
         axis.grid(linewidth=0.3)
 
     axes[-1].set_xlabel("time (ms)")
-    figure.suptitle(f"Bridge pressure step, whole circuit, extracted gm_core, {args.corner}", fontsize=10)
+    figure.suptitle(f"Bridge pressure step, whole circuit, extracted gm_core and divider, {args.corner}", fontsize=10)
     figure.tight_layout()
     figure.savefig(args.output, dpi=80)
 

@@ -38,7 +38,8 @@ rtl/sequencer.sv through ngspice's d_cosim with Verilator.
 The table gives each row of the specification and of the project with its
 worst figure from the sign-off run of CI on revision 06b0386
 (`time bash .ci/run` on a clean clone, `signoff run` on each configuration),
-which ended @@VERDICT@@. gm_core and feedback_divider are simulated
+which ended SIGNOFF PASS for all four configurations, with three rows of
+the project's own on the pending list. gm_core and feedback_divider are simulated
 from their drawn and extracted layouts, the divider with its coupling
 capacitance counted to ground, and the other blocks are schematics with
 estimated wire loads. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V,
@@ -63,7 +64,7 @@ gives the same figures by range.
 | supply_current | 300 µA | 168.4 µA at tt | extracted | met |
 | cm_gain_change (stretch) | 0.05 % | 0.039 % at tt | extracted | met |
 | gain_drift (stretch) | 10 ppm/°C | 4.23 ppm/°C at fast | extracted | met |
-| model_agreement | 0.05 % | 0.0071 % at slow | model and extracted | met |
+| model_agreement | 0.05 % | 0.0072 % at slow | model and extracted | met |
 | model_gain_error_h | ±0.25 % | +0.047 % at slow | model | met |
 | model_gain_error_l | ±0.25 % | -0.029 % at fast | model | met |
 | logic_bench | 0 | 0 failed checks | RTL | met |
@@ -145,7 +146,20 @@ ratio rows over 30 mismatch samples at each corner on the extracted netlist.
 | Area | 180,926 µm² | | | |
 | Extracted wiring capacitance | 11,783 fF | | | |
 
-@@FAULTS@@
+The four planted faults were each caught in the same run: the output-stage
+reference width (supply_current, 629.6 µA), one range H sense unit of the
+divider drawn 10 µm longer in its layout script (model_gain_error_h, all 9
+runs from -0.61 % to -0.72 %), a restart on the second CLK edge
+(logic_bench, 16,267 failed checks) and a tap ring of gm_core tied to the
+other pair's tail (LVS).
+
+The pending list holds three rows of the project's own, which signoff prints
+and does not judge. slow_ramp-tt is the slow ramp at tt, which stops while
+EN is low (above). ci-budget is the CI time below. nodeset-divider says that
+the operating-point guesses were settled with the divider as a schematic,
+because their regeneration on its lumped extraction stalled at fs, 3.0 V,
+-20 C. The guesses name no node inside the divider, and every DC voltage
+outside it is the same in both netlists.
 
 The eight crossings of process, supply, temperature and passives that the
 locked corners leave out were run once on the schematic, without mismatch
@@ -161,7 +175,24 @@ with the schematic divider and the earlier bridge timing. It read a step
 error of -0.0073 %, from 197,291 timepoints in 2,013 s of analysis. It was
 not run again after the divider was drawn.
 
-@@CITIME@@
+The CI run took 39.7 minutes of wall time and 204.9 CPU-minutes of user
+time on 8 cores. On the same machine the transfer run at tt of the bench
+before the divider was drawn (revision 5c1bfad, conversions of 128 CLK
+periods, schematic divider) took 289 s of analysis after the run and 251 s
+at the start of the work, where the slowest machine seen took about 330 s.
+Scaled by those runs, the budget of 200 CPU-minutes on that machine is 152
+to 175 CPU-minutes here, so CI is 17 % to 35 % over it, and a 2-core machine
+of that speed would need close to its two hours. The transfer run at tt of
+the current bench took 209 s after the run, and 159 s on average in CI. The
+largest items, by the analysis time that ngspice reports, are the 30
+transfer runs (79 minutes), the 6 input runs (21), the 6 bridge runs (15),
+the 9 model runs and their 9 reruns under the divider fault (22) and the
+slow ramp (10). The divider's extraction makes every whole-circuit run about
+one and a half times as long as with its schematic (design notes, items 24
+and 29). The conversions of 64 CLK periods in the transfer and model decks
+and of 128 in the bridge bench halved those benches before the divider was
+drawn. CI's time stays on the pending list. These times vary from run to
+run with the load on the machine.
 
 ## 3. Tools
 
