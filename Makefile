@@ -1,10 +1,13 @@
 # ---------------------------------------------------------------------------
 # Makefile    Bolmira build, tests and sign-off
 # ---------------------------------------------------------------------------
+SHELL          := /bin/bash
 PYTHON         ?= python3
 BUILD          := build
 CONFIG         := signoff/bolmira.toml
+AMPLIFIER      := signoff/common/amplifier.toml
 CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+REPORTS        := $(BUILD)/reports
 
 .PHONY: all setup test signoff bridge bridge-long pending clean
 
@@ -45,10 +48,21 @@ test: setup all
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory signoff
 
-# signoff's exit status decides, after the pending list is printed. Every
-# configuration in signoff/ is run, the crossings too.
+# Every configuration in signoff/ is run, the crossings too, side by side for
+# the wall time. Each report is printed whole as its run ends, and signoff's
+# exit status decides after the pending list is printed.
 signoff: all
-	@status=0; for config in $(CONFIGURATIONS); do signoff run $$config || status=$$?; done; \
+	@mkdir -p $(REPORTS); status=0; declare -A names; \
+	for config in $(CONFIGURATIONS); do \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config >$(REPORTS)/$$name.log 2>&1 & names[$$!]=$$name; \
+	done; \
+	while [ $${#names[@]} -gt 0 ]; do \
+	    wait -n -p finished; code=$$?; \
+	    echo; cat $(REPORTS)/$${names[$$finished]}.log; \
+	    [ $$code -eq 0 ] || status=$$code; \
+	    unset "names[$$finished]"; \
+	done; \
 	echo; echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
 
 pending:

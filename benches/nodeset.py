@@ -22,7 +22,7 @@ RULE = "* " + "-" * 75
 # ---------------------------------------------------------------------------
 # Simulated netlists
 # ---------------------------------------------------------------------------
-SIGNOFF_CONFIGURATION = ROOT / "signoff" / "bolmira.toml"
+SIGNOFF_CONFIGURATION = ROOT / "signoff" / "common" / "amplifier.toml"
 EXTRACTED = ROOT / "build" / "extracted"
 TOP = ROOT / "spice" / "cfia.spice"
 

@@ -3,11 +3,11 @@
 # ---------------------------------------------------------------------------
 .PHONY: extracted
 
-# Blocks with a layout key in the sign-off configuration
+# Blocks with a layout key in the configurations of the amplifier
 DRAWN_BLOCKS = $(PYTHON) -c 'import sys, tomllib; \
     table = tomllib.load(open(sys.argv[1], "rb")); \
     default = table["library"].get("layout", ""); \
-    print(*(cell["name"] for cell in table.get("cell", []) if cell.get("layout", default)))' $(CONFIG)
+    print(*(cell["name"] for cell in table.get("cell", []) if cell.get("layout", default)))' $(AMPLIFIER)
 
 # signoff extract writes build/extracted/BLOCK.spice from the block's own
 # configuration. A drawn block without one is named here and left to the

@@ -12,7 +12,7 @@ import pytest
 ROOT          = Path(__file__).parent.parent
 CASES         = Path(__file__).parent / "cases"
 BENCHES       = ROOT / "benches"
-CONFIGURATION = ROOT / "signoff" / "bolmira.toml"
+CONFIGURATION = ROOT / "signoff" / "common" / "amplifier.toml"
 EXTRACTED     = ROOT / "build" / "extracted"
 TOP           = ROOT / "spice" / "cfia.spice"
 
