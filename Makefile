@@ -30,7 +30,7 @@ bridge: setup all
 
 # Conversions of 4096 CLK periods, as the ADC runs them, at the typical corner.
 # Range H takes about 35 minutes of analysis, so this is not part of sign-off.
-# The bench's own reader expects conversions of 256 CLK periods and fails on
+# The bench's own reader expects conversions of 64 CLK periods and fails on
 # these, so the status of signoff is not taken. The reader below reads the
 # record instead, and fails on a missing or short one.
 bridge-long: setup all

@@ -8,11 +8,11 @@
 * of every chopper half-period counted from there. Conversions 0 and 1 are
 * the baseline pair. The step comes at the restart of conversion 2, after
 * the last sample of conversion 1, and conversions 2 and 3 read it. In
-* sign-off a conversion is 128 CLK periods, two chopper periods read whole,
-* because a run with conversions of 4096 takes about 35 minutes; `make
-* bridge-long` runs them. EN rises at 5 us, because the operating point
-* converges reliably only with every current off, and the first restart
-* comes 37 us later, once the start-up has settled.
+* sign-off a conversion is 64 CLK periods, one chopper period read whole as
+* in the transfer bench, because a run with conversions of 4096 takes about
+* 35 minutes; `make bridge-long` runs them. EN rises at 5 us, because the
+* operating point converges reliably only with every current off, and the
+* first restart comes 37 us later, once the start-up has settled.
 
 .include spice/cfia.spice
 .include benches/wire_loads.spice
@@ -21,7 +21,7 @@
 .include benches/nodeset_off_bolmira.spice
 
 .param range_select = 0
-.param conv_clocks  = 128
+.param conv_clocks  = 64
 .param clock_period = 625n
 .param run_edge     = {9.5*clock_period}
 .param conv_edge    = {64.5*clock_period + 5n}

@@ -25,14 +25,14 @@ END          = FIRST + 4 * TIMING.conversion_length
 
 def bridge_record(piecewise, gains=(100.20, 99.95), offset=2e-3, step_vin=STEP_VIN,
                   chopper_rate=1.0, chopper_shift=0.0, chopper_inverted=False,
-                  dem_edges=None, conversions=4, step_at=2) -> dict[str, np.ndarray]:
+                  dem_edges=None, conversions=4, step_at=2, timing=TIMING) -> dict[str, np.ndarray]:
     """Conversions from FIRST, each in one DEM state, with the input step at one of them."""
-    length = TIMING.conversion_length
+    length = timing.conversion_length
     time = np.arange(0, FIRST + conversions * length + 10e-6, STEP)
     if dem_edges is None:
         dem_edges = FIRST + length * np.arange(conversions + 1)
 
-    half = TIMING.half_period / chopper_rate
+    half = timing.half_period / chopper_rate
     lead_in = FIRST - half * np.arange(int(FIRST / half), 0, -1)
     inside = [start + half * np.arange(1, int(length / half) + 1) for start in dem_edges[:conversions]]
     toggles = np.concatenate([lead_in, *inside])
@@ -84,6 +84,16 @@ def test_range_l_nominal_gain(write_record, piecewise):
     path = write_record(bridge_record(piecewise, gains=(20.03, 20.01), step_vin=60e-3))
 
     assert bridge.measure(path, 1, TIMING, end=END).step_error_pct == pytest.approx(step_error((20.03, 20.01), 20), abs=1e-6)
+
+
+def test_one_chopper_period_a_conversion(write_record, piecewise):
+    timing = bridge.Timing(half_period=20e-6, halves=2, lead=0.2e-6)
+    path = write_record(bridge_record(piecewise, timing=timing))
+
+    result = bridge.measure(path, 0, timing, end=FIRST + 4 * timing.conversion_length)
+
+    assert result.step_error_pct == pytest.approx(step_error((100.20, 99.95)), abs=1e-6)
+    assert result.restarts[:4] == pytest.approx(FIRST + timing.conversion_length * np.arange(4), abs=1e-12)
 
 
 def test_pairs_counted_from_first_edge(write_record, piecewise):
