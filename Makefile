@@ -39,7 +39,7 @@ bridge: setup all
 bridge-long: setup all
 	-signoff sim $(CONFIG) bridge --corner tt --samples 0 --at conv_clocks=4096 --at range_select=0
 	$(PYTHON) -m measure.bridge $(BUILD)/signoff/bolmira.sim.bridge/spec/bridge/*/bridge.dat \
-	    --range-select 0 --half-period 20e-6 --halves 128 --lead 0.2e-6 --baseline 0 --step 2 --end 10284.1875e-6
+	    --range-select 0 --half-period 20e-6 --halves 128 --lead 0.2e-6 --baseline 0 --step 2 --end 10252.0875e-6
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

@@ -12,7 +12,9 @@
 * in the transfer bench, because a run with conversions of 4096 takes about
 * 35 minutes; `make bridge-long` runs them. EN rises at 5 us, because the
 * operating point converges reliably only with every current off, and the
-* first restart comes 37 us later, once the start-up has settled.
+* first restart comes 7 us later, once the sequencer's synchronisers have
+* left reset, as in the transfer bench. The run ends 0.1 us after its last
+* sample, ahead of the chopper and DEM edges of a fifth restart.
 
 .include spice/cfia.spice
 .include benches/wire_loads.spice
@@ -24,16 +26,16 @@
 .param conv_clocks  = 64
 .param clock_period = 625n
 .param run_edge     = {9.5*clock_period}
-.param conv_edge    = {64.5*clock_period + 5n}
-.param restart      = {67.5*clock_period}
+.param conv_edge    = {16.5*clock_period + 5n}
+.param restart      = {19.5*clock_period}
 .param conv_period  = {conv_clocks*clock_period}
 .param step_time    = {restart + 2*conv_period + 0.1u}
 .param full_scale   = {range_select > 0.5 ? 75m : 15m}
 .param vbase        = {-0.3*full_scale}
 .param vstep        = {0.5*full_scale}
 .param half         = 20u
-.param adc_phase    = {restart - 2*half}
-.csparam stop_time  = {restart + 4*conv_period + 2u}
+.param adc_phase    = {restart}
+.csparam stop_time  = {restart + 4*conv_period - 0.1u}
 
 * ---------------------------------------------------------------------------
 * Supplies and bias
@@ -80,15 +82,16 @@ XADCN outn vdd 0 ref track reset fixture_adc
 
 * Tolerances were checked against reltol=1e-4 on the transfer record: the
 * settled samples moved by 11 uV at the output, and the run took a fifth of
-* the time.
-.options method=gear reltol=1e-3 trtol=30 abstol=1e-10 vntol=1e-5 rshunt=1e12
+* the time. reltol = 2e-3 in place of 1e-3 moved no step error by more than
+* 0.00001 % and saved 16 % of the timepoints (design notes, item 32).
+.options method=gear reltol=2e-3 trtol=30 abstol=1e-10 vntol=1e-5 rshunt=1e12
 
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save outp outn inp inn xdut.xamplifier.m0 xdut.xamplifier.p2
-tran 2u $&stop_time 20u
+tran 2u $&stop_time
 let dem_gate = v(xdut.xamplifier.m0)
 let chop_gate = v(xdut.xamplifier.p2)
 wrdata bridge.dat v(outp) v(outn) v(inp) v(inn) dem_gate chop_gate

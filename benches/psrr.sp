@@ -47,7 +47,9 @@ Ren     en_source     en     1k
 
 .include benches/circuit_harness.spice
 
-.options method=gear reltol=1e-3 trtol=30 abstol=1e-10 vntol=1e-5 rshunt=1e12
+* reltol = 2e-3 moved no sample by more than 0.11 dB and saved 16 % of the
+* timepoints (design notes, item 32).
+.options method=gear reltol=2e-3 trtol=30 abstol=1e-10 vntol=1e-5 rshunt=1e12
 
 .control
 save outp outn inp inn vdd xdut.xamplifier.m0

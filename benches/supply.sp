@@ -4,7 +4,8 @@
 * ---------------------------------------------------------------------------
 * The whole circuit runs with its sequencer. The bridge and the ADC load have
 * supplies of their own, so Vdd carries the amplifier and its bias current
-* alone. The mean is over three whole chopper periods after start-up.
+* alone. The mean is over one whole chopper period after start-up, which
+* read the same current as three to 0.001 uA at tt (design notes, item 32).
 
 .include spice/cfia.spice
 .include benches/wire_loads.spice
@@ -52,9 +53,12 @@ XADCN outn vdd_adc 0 ref track reset fixture_adc
 
 .control
 save i(vdd)
-tran 2u 300u
-meas tran current avg i(vdd) from=180u to=300u
+tran 2u 100u
+meas tran current avg i(vdd) from=60u to=100u
 let idd = -1e6*current
 echo "idd_ua = $&idd"
+let timepoints = length(time)
+echo "# timepoints $&timepoints"
+rusage time
 .endc
 .end

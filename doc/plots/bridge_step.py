@@ -8,7 +8,7 @@ from measure import bridge, chopper, waveform
 from records import arguments, run_folder
 
 TIMING = bridge.Timing(half_period=20e-6, halves=2, lead=0.2e-6)
-END    = 204.1875e-6
+END    = 172.0875e-6
 
 
 def main() -> None:
