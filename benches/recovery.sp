@@ -48,5 +48,8 @@ wrdata recovery.dat v(outp) v(outn)
 meas tran held_cm avg v(outp) from=30u to=39u
 meas tran held_gate_b avg v(xdut.xamplifier.fbp) from=30u to=39u
 echo "# held outputs $&held_cm V, pair B gates $&held_gate_b V"
+let timepoints = length(time)
+echo "# timepoints $&timepoints"
+rusage time
 .endc
 .end
