@@ -27,11 +27,30 @@ Aclock   control clk master_clock
 .model master_clock d_osc(cntl_array=[0 1] freq_array=[1.6e6 1.6e6] duty_cycle=0.5 init_phase=0)
 
 .param clock_period = 625n
-.include benches/sequencer_edges.spice
 
 Rrange  range_source range 1k
 Rconv   conv         0     1k
 Ren     vdd_logic    en    1k
+
+* ---------------------------------------------------------------------------
+* Breakpoints ahead of the sequencer edges
+* ---------------------------------------------------------------------------
+* The pin threshold is half of the final logic supply, so EN, and RANGE where
+* it follows the logic supply, cross it at half the ramp time, which the deck
+* sets to an even number of CLK periods, on a CLK falling edge. The reset
+* synchroniser releases the sequencer at the second rising edge after it, the
+* chopper toggles every 32 periods from there, and the range register takes
+* RANGE one period after the release.
+.param run_edge = {ramp_time/2 + 1.5*clock_period}
+.param restart  = {run_edge}
+.include benches/chopper_edges.spice
+
+Vrange_edges  range_edges  0 pwl(0 0 {run_edge + clock_period - 5n} 0 {run_edge + clock_period - 4.9n} 0)
+
+* adc_bridge sees the crossing only at an analog timepoint, so this source
+* sets one a quarter period after it. Without it the release can come a
+* period later than the breakpoints above.
+Vcrossing     crossing     0 pwl(0 0 {ramp_time/2 + clock_period/4} 0)
 
 * ---------------------------------------------------------------------------
 * Amplifier and ADC load

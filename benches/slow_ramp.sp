@@ -28,7 +28,12 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save outp outn
-tran 1u $&stop_time
+
+* At the slow corner the chopper level shifter follows the sequencer only once
+* the logic supply reaches the threshold of its pull-downs, near 708 us, and
+* switches there with no breakpoint ahead. With steps of up to 1 us the run
+* stopped at that switch with "timestep too small", so steps are held to 0.5 us.
+tran 0.5u $&stop_time
 wrdata slow_ramp.dat v(outp) v(outn)
 let timepoints = length(time)
 echo "# timepoints $&timepoints"
