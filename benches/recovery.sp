@@ -43,7 +43,7 @@ set wr_vecnames
 set numdgt=12
 save outp outn xdut.xamplifier.fbp xdut.xamplifier.fbn
 
-tran 0.5u 240u
+tran 0.5u 120u
 wrdata recovery.dat v(outp) v(outn)
 meas tran held_cm avg v(outp) from=30u to=39u
 meas tran held_gate_b avg v(xdut.xamplifier.fbp) from=30u to=39u

@@ -12,7 +12,7 @@
 
 .param   half      = 20u
 .param   ramp_time = 1m
-.csparam stop_time = {ramp_time + 8*half}
+.csparam stop_time = {ramp_time + 4*half}
 
 * ---------------------------------------------------------------------------
 * Range L and half of full scale

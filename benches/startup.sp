@@ -29,13 +29,13 @@ set wr_vecnames
 set numdgt=12
 save outp outn
 
-tran 0.5u 240u
+tran 0.5u 120u
 wrdata startup_l.dat v(outp) v(outn)
 let timepoints = length(time)
 echo "# range L timepoints $&timepoints"
 
 alter vselect dc = 0
-tran 0.5u 240u
+tran 0.5u 120u
 wrdata startup_h.dat v(outp) v(outn)
 let timepoints = length(time)
 echo "# range H timepoints $&timepoints"

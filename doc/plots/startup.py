@@ -8,7 +8,7 @@ from measure import startup, waveform
 from records import arguments, run_folder
 
 PERIOD = 40e-6
-END    = 240e-6
+END    = 120e-6
 VIN    = 0.0375
 GAIN   = 20
 
