@@ -37,6 +37,10 @@ Vrange  range_source 0 0
 
 .include benches/ramp_harness.spice
 
+* The release at 40 us is a CLK falling edge, half a period before a rising one.
+.param settle_edge = {release + clock_period/2}
+.include benches/settle_edges.spice
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -23,6 +23,9 @@ Brange  range_source 0 v = v(select)*v(vdd_logic)
 
 .include benches/ramp_harness.spice
 
+.param settle_edge = {run_edge}
+.include benches/settle_edges.spice
+
 .control
 set wr_singlescale
 set wr_vecnames
