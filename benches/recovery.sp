@@ -37,16 +37,23 @@ Vrange  range_source 0 0
 
 .include benches/ramp_harness.spice
 
+* The release at 40 us is a CLK falling edge, half a period before a rising one.
+.param settle_edge = {release + clock_period/2}
+.include benches/settle_edges.spice
+
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save outp outn xdut.xamplifier.fbp xdut.xamplifier.fbn
 
-tran 0.5u 240u
+tran 0.5u 120u
 wrdata recovery.dat v(outp) v(outn)
 meas tran held_cm avg v(outp) from=30u to=39u
 meas tran held_gate_b avg v(xdut.xamplifier.fbp) from=30u to=39u
 echo "# held outputs $&held_cm V, pair B gates $&held_gate_b V"
+let timepoints = length(time)
+echo "# timepoints $&timepoints"
+rusage time
 .endc
 .end

@@ -23,17 +23,25 @@ Brange  range_source 0 v = v(select)*v(vdd_logic)
 
 .include benches/ramp_harness.spice
 
+.param settle_edge = {run_edge}
+.include benches/settle_edges.spice
+
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save outp outn
 
-tran 0.5u 240u
+tran 0.5u 120u
 wrdata startup_l.dat v(outp) v(outn)
+let timepoints = length(time)
+echo "# range L timepoints $&timepoints"
 
 alter vselect dc = 0
-tran 0.5u 240u
+tran 0.5u 120u
 wrdata startup_h.dat v(outp) v(outn)
+let timepoints = length(time)
+echo "# range H timepoints $&timepoints"
+rusage time
 .endc
 .end
