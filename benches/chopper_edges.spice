@@ -9,7 +9,6 @@
 * that is not rejected. They cover the chopper that runs from the release of
 * EN (run_edge) and the one restarted by the first conversion (restart). The
 * deck defines clock_period, run_edge and restart, so this serves a bench
-* that releases EN at a known time, at a fraction of the timepoints that
-* sequencer_edges.spice costs.
+* that knows when EN is released, the ramp harness among them.
 Vrun_edges      run_edges      0 pulse(0 1 {run_edge-5n} 0.1n 0.1n {32*clock_period-0.2n} {64*clock_period})
 Vrestart_edges  restart_edges  0 pulse(0 1 {restart-5n}  0.1n 0.1n {32*clock_period-0.2n} {64*clock_period})
