@@ -202,7 +202,9 @@ foreach select 0 1
     let model_vdd_{$range}_{$phase}  = op1.vdd
     let model_outp_{$range}_{$phase} = op1.outp
     let model_outn_{$range}_{$phase} = op1.outn
+    let model_input_{$range}_{$phase} = op1.inp - op1.inn
     print model_vdd_{$range}_{$phase} model_outp_{$range}_{$phase} model_outn_{$range}_{$phase}
+    print model_input_{$range}_{$phase}
   end
   setplot const
   let hold_gp  = op1.gate_p

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model.equations import FULL_SCALE, RANGES, ModelError, Range
+from model.equations import FULL_SCALE, NOMINAL_GAIN, RANGES, ModelError, Range
 
 PRINTED = re.compile(r"^\s*model_(\w+)\s*=\s*(\S+)\s*$")
 FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|Timestep too small|simulation\(s\) aborted")
@@ -16,9 +16,11 @@ FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|Timestep too small
 SWEEP_STEP   = 2.5e-3
 SWEEP_POINTS = 61
 
-# Operating-point check. At zero input the differential output is the
-# chopper ripple of the sample, up to 170 mV at 3 sigma in range H, and the
-# common mode carries the offset of cm_loop, 57 mV in sample 2 at slow.
+# Operating-point check. At zero signal the bridge of the bench still has
+# an offset of its own, up to 1.9 mV at 3 sigma, so the differential output
+# is checked less the gain times the input. What is left is the chopper
+# ripple of the sample, up to 170 mV at 3 sigma in range H. The common mode
+# carries the offset of cm_loop, 57 mV in sample 2 at slow.
 COMMON_TOLERANCE = 0.15
 OUTPUT_TOLERANCE = 0.25
 
@@ -139,9 +141,11 @@ def check(sample: Sample) -> None:
             vdd = value(sample, f"vdd_{name}_{phase}")
             outp = value(sample, f"outp_{name}_{phase}")
             outn = value(sample, f"outn_{name}_{phase}")
-            if abs((outp + outn) / 2 - vdd / 2) > COMMON_TOLERANCE or abs(outp - outn) > OUTPUT_TOLERANCE:
+            own = outp - outn - NOMINAL_GAIN[name] * value(sample, f"input_{name}_{phase}")
+            if abs((outp + outn) / 2 - vdd / 2) > COMMON_TOLERANCE or abs(own) > OUTPUT_TOLERANCE:
                 raise ModelError(f"wrong operating point in range {name.upper()}, chopper phase {phase}: "
-                                 f"outputs at {outp:.4f} V and {outn:.4f} V with VDD at {vdd:.4f} V")
+                                 f"outputs at {outp:.4f} V and {outn:.4f} V with VDD at {vdd:.4f} V, "
+                                 f"{own:.4f} V apart less the gain times the input")
 
         fold = value(sample, f"open_fold_current_{name}")
         output = value(sample, f"open_output_current_{name}")

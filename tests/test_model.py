@@ -195,6 +195,7 @@ def deck_values(**changes) -> dict[str, float]:
         "vdd_h_1": 3.3, "outp_h_1": 1.62, "outn_h_1": 1.68,
         "vdd_l_0": 3.3, "outp_l_0": 1.66, "outn_l_0": 1.64,
         "vdd_l_1": 3.3, "outp_l_1": 1.65, "outn_l_1": 1.65,
+        "input_h_0": 0.0, "input_h_1": 0.0, "input_l_0": 0.0, "input_l_1": 0.0,
         "loop_gain_h": 1e9, "loop_quadrature_h": 1.0, "loop_frequency_h": 1e-3, "crossover_h": 200e3,
         "loop_gain_l": 1e9, "loop_quadrature_l": 1.0, "loop_frequency_l": 1e-3, "crossover_l": 1e6,
         "noise_h": 0.0, "noise_l": 0.0,
@@ -316,6 +317,7 @@ def test_gate_capacitance_and_resistance(tmp_path):
 @pytest.mark.parametrize("changes, message", [
     ({"outp_h_0": 1.95, "outn_h_0": 1.85}, "wrong operating point in range H, chopper phase 0"),
     ({"outp_l_1": 1.80, "outn_l_1": 1.50}, "wrong operating point in range L, chopper phase 1"),
+    ({"input_h_1": -5e-3}, "wrong operating point in range H, chopper phase 1"),
     ({"open_fold_current_l": 2e-9}, "held loop of range L"),
     ({"open_output_current_h": -2e-6}, "held loop of range H"),
     ({"loop_quadrature_h": 2e7}, "not flat"),
@@ -327,6 +329,14 @@ def test_check_fails(tmp_path, changes, message):
 
     with pytest.raises(ModelError, match=message):
         parameters.check(sample)
+
+
+def test_check_leaves_out_the_bridge_offset(tmp_path):
+    write_sweeps(tmp_path)
+    changes = {"outp_h_0": 1.80, "outn_h_0": 1.50, "input_h_0": 3e-3, "transient_initial_output": 0.3}
+    sample = parameters.read(tmp_path, log_text(deck_values(**changes)))
+
+    parameters.check(sample)
 
 
 @pytest.mark.parametrize("name", ["loop_gain_l", "divider_ratio_h", "noise_l", "crossover_h"])
