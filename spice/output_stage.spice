@@ -56,15 +56,6 @@ XMKN2  xn_n  onb  vss  vss  sg13_hv_nmos w=1u l=0.45u
 XMKRP  vbp_ab  on   vdd  vdd  sg13_hv_pmos w=1u l=0.45u
 XMKRN  vbn_ab  onb  vss  vss  sg13_hv_nmos w=1u l=0.45u
 
-* ---------------------------------------------------------------------------
-* Power-down output switches
-* ---------------------------------------------------------------------------
-* Each output is pulled to VSS while EN is low and the clamps hold the output
-* devices off. Left floating, the outputs carry the divider and the gates of
-* pair B with them, and a start-up transient stopped there while EN was low.
-XMDOWN1  outp  onb  vss  vss  sg13_hv_nmos w=1u l=2u   ; long, 1.4 pA off and 7.4 kOhm on at fast
-XMDOWN2  outn  onb  vss  vss  sg13_hv_nmos w=1u l=2u   ; same as XMDOWN1
-
 * estimated wire loads
 Cwire_op  outp  vss 100f
 Cwire_on  outn  vss 100f
