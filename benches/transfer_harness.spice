@@ -75,6 +75,7 @@ Vreset  reset   0 pulse(0 1 {adc_phase+0.1u} 2n 2n {half/2-0.2u} {half})
 XADCP outp vdd 0 ref track reset fixture_adc
 XADCN outn vdd 0 ref track reset fixture_adc
 
-* reltol = 4e-3 took a third fewer timepoints than 1e-3 and moved no gain
-* error by more than 0.00013 % (design notes, item 32).
-.options method=gear reltol=4e-3 trtol=30 abstol=1e-10 vntol=1e-5 rshunt=1e12
+* reltol = 2e-3 took 17 % fewer timepoints than 1e-3 and moved no gain error
+* by more than 0.00013 %. At 4e-3 three of the 30 runs of CI stopped within
+* 50 ns of a restart (design notes, item 32).
+.options method=gear reltol=2e-3 trtol=30 abstol=1e-10 vntol=1e-5 rshunt=1e12
