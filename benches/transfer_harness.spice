@@ -76,6 +76,6 @@ XADCP outp vdd 0 ref track reset fixture_adc
 XADCN outn vdd 0 ref track reset fixture_adc
 
 * reltol = 2e-3 took 17 % fewer timepoints than 1e-3 and moved no gain error
-* by more than 0.00013 %. At 4e-3 three of the 30 runs of CI stopped within
-* 50 ns of a restart (design notes, item 32).
+* by more than 0.00013 %. At 4e-3 three of the 30 runs of CI stopped with
+* "timestep too small" at node vdd (design notes, item 32).
 .options method=gear reltol=2e-3 trtol=30 abstol=1e-10 vntol=1e-5 rshunt=1e12
