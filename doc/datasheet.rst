@@ -70,7 +70,7 @@ The IP has the ports below. Logic levels are those of VDD_LOGIC.
    * - OUTP, OUTN
      - out
      - Differential output, ±1.5 V around VDD/2, for a sampling capacitor of
-       3 pF on each side
+       3 pF on each side. High impedance while EN is low
    * - IBIAS
      - in
      - Bias current of 2 µA, sunk from the pin into an NMOS diode
@@ -110,13 +110,14 @@ pins.
 4. Electrical characteristics
 -----------------------------
 
-Every figure below comes from the sign-off run of CI on revision 06b0386
+Every figure below comes from the sign-off run of CI on revision e6349c9
 (``signoff run signoff/bolmira.toml``). The source column says which
-netlist made it. Extracted means that gm_core and feedback_divider are
-simulated from their drawn and extracted layouts, the divider with its
-coupling capacitance counted to ground, while the other blocks are
-schematics with estimated wire loads. Model means the Python model in model/,
-fed by block simulations of the same mismatch sample. Each figure is the
+netlist made it. In every transistor figure gm_core and feedback_divider
+are simulated from their drawn and extracted layouts, the divider with its
+coupling capacitance counted to ground, while the other five blocks are
+schematics with estimated wire loads. No figure yet comes from a wholly
+extracted amplifier. Model means the Python model in model/, fed by block
+simulations of the same mismatch sample. Each figure is the
 worst over the corners tt (3.3 V, 27 °C), slow (ss, 3.0 V, −20 °C, wcs
 passives) and fast (ff, 3.6 V, 85 °C, bcs passives), with the corner that
 gives it. Figures over mismatch are the worst of mean ± 3σ of 10 samples
@@ -148,13 +149,13 @@ unless the conditions say otherwise.
      - −0.129 % (fast)
      - −0.050 % (fast)
      - ±0.25 %
-     - Extracted
+     - gm_core and divider extracted
    * - Gain error, mean and σ of 10 samples
      - Worst corner
      - −0.049 %, 0.027 % (fast)
-     - −0.012 %, 0.013 % (fast)
+     - −0.013 %, 0.013 % (fast)
      -
-     - Extracted
+     - gm_core and divider extracted
    * - Gain error of the model
      - Long DEM-averaged records, 3 samples
      - +0.047 % (slow)
@@ -166,110 +167,110 @@ unless the conditions say otherwise.
      - 0.0072 % (slow), the larger of both ranges
      -
      - 0.05 %
-     - Model and extracted
+     - Model, and gm_core and divider extracted
    * - Pressure step error
      - Whole circuit with the sequencer, DEM pair after the step
      - −0.048 % (fast)
      - −0.0087 % (fast)
      - ±0.25 %
-     - Extracted
+     - gm_core and divider extracted
    * - Gain error with the 3σ offset ripple
      - 3.0 V, slow
      - +0.012 %
      - +0.035 %
      - ±0.25 %
-     - Extracted
+     - gm_core and divider extracted
    * - Input offset after chopping
      - DEM-averaged, mismatch
-     - 16.3 µV (tt)
+     - 16.2 µV (tt)
      -
      - ±40 µV
-     - Extracted
+     - gm_core and divider extracted
    * - INL
      - Endpoint line, ppm of the 3 V output span
      - 1.7 ppm (fast)
      -
      - 500 ppm
-     - Extracted
+     - gm_core and divider extracted
    * - Input noise density
      - 25 kHz, .noise with the choppers held, bridge included
      - 35.0 nV/√Hz (fast)
      -
      - 40 nV/√Hz
-     - Extracted
+     - gm_core and divider extracted
    * - Phase margin
      - ADC load of 3 pF a side
      - 84.2° (fast)
      - 61.1° (fast)
      - 50°
-     - Extracted
+     - gm_core and divider extracted
    * - Phase margin of the common-mode loop
      - ADC load
      - 54.7° (fast)
      -
      - 50°
-     - Extracted
+     - gm_core and divider extracted
    * - Start-up time
      - From a 10 µs supply ramp, half of full scale
      - 11.8 µs (tt)
      - 10.9 µs (tt)
      - 20 µs
-     - Extracted
+     - gm_core and divider extracted
    * - Recovery from both outputs at VDD
      - Release, range H
      - 6.0 µs (slow)
      -
      - 20 µs
-     - Extracted
+     - gm_core and divider extracted
    * - Settling after a slow supply ramp
      - 1 ms ramp, EN tied to VDD_LOGIC, half of full scale, from the end of
        the ramp
      -
      - −10.4 µs (slow)
      - 20 µs
-     - Extracted
+     - gm_core and divider extracted
    * - Supply current
      - 3.3 V, 27 °C
      - 168.4 µA
      -
      - 300 µA
-     - Extracted
+     - gm_core and divider extracted
    * - Power-down current
      - EN low after operation, mean over 100 µs
      - 4.5 nA (fast)
      -
      - 1 µA
-     - Extracted
+     - gm_core and divider extracted
    * - Input bias current
      - Chopping, mean of INP and INN
      - 0.020 nA (tt)
      -
      - 1 nA
-     - Extracted
+     - gm_core and divider extracted
    * - Differential input impedance
      - Chopping at 25 kHz
      - 21.1 MOhm (fast)
      -
      - 10 MOhm min
-     - Extracted
+     - gm_core and divider extracted
    * - Supply rejection at DC
      - Chopping, input-referred, 3 samples at tt
-     - 136 dB (tt)
+     - 135 dB (tt)
      -
      - 80 dB min
-     - Extracted
+     - gm_core and divider extracted
    * - Gain change over input common mode
      - 1.2 V to 1.7 V at 3.3 V
      - 0.039 % (tt)
      -
      - 0.05 % (stretch)
-     - Extracted
+     - gm_core and divider extracted
    * - Gain drift
      - −20 °C to 85 °C
      - 4.2 ppm/°C (fast)
      -
      - 10 ppm/°C (stretch)
-     - Extracted
+     - gm_core and divider extracted
 
 The input bias current, the input impedance, the supply rejection, the
 power-down current, the recovery, the settling after a slow supply ramp and
@@ -278,9 +279,10 @@ limits that this table gives. The outputs follow VDD/2 up a slow ramp and
 settle before it ends, so that figure is negative. It is signed off at the
 slow corner. Outside CI it read −8.74 µs at fast, and at tt the transient
 stopped while EN was low, where a level shifter resolves from its power-up
-state (design notes, items 27 and 28). The
+state (design notes, items 27, 28 and 31). The
 supply rejection of a circuit without mismatch is not finite, so it is read
-on mismatch samples. A conversion at full scale in range H holds the input
+on mismatch samples. The power-down current includes about 2 nA that the
+shunt conductance of the benches draws from VDD (design notes, item 33). A conversion at full scale in range H holds the input
 at the pins 0.02 % below the bridge's open-circuit voltage, because of the
 input impedance, and the gain error rows are read against the voltage at the
 pins.
@@ -348,7 +350,11 @@ period away from the chopper edges and reads a wrong gain, so CONV must be
 launched from CLK.
 
 EN low clears the chopper clock, the DEM state and the enable at once, also
-with CLK stopped, and every current of the amplifier is turned off. While EN
+with CLK stopped, and every current of the amplifier is turned off. OUTP and
+OUTN are then at high impedance. The output devices are clamped off, and the
+outputs, the 200 kOhm divider between them and the gates of pair B keep
+only their charge and the leakage of the clamped devices, so the next stage
+must not read them until the start-up time after EN has passed. While EN
 is low and until the first restart after EN, the range register follows the
 RANGE pin, so the gain range is right from start-up. The conversion that EN
 interrupts is void. The first conversion after EN has DEM state 1, the
@@ -484,7 +490,7 @@ violation is left after detailed routing.
 ---------------
 
 ``signoff run`` judges every row of the specification and the project's own
-rows on each configuration in signoff/. In the CI run of 06b0386 the
+rows on each configuration in signoff/. In the CI run of e6349c9 the
 amplifier, gm_core, feedback_divider and the crossings configurations each
 ended SIGNOFF PASS. The list of open items (signoff/pending) holds three
 rows of the project's own: the slow supply ramp at tt, which stops while EN
@@ -494,7 +500,7 @@ schematic. The sequencer's testbench found no failed check against its
 reference model, and the reset test no unknown output after three CLK
 rising edges. Four planted faults were each caught: a wrong output-stage
 reference width (supply current), one range H sense unit of the divider
-drawn longer in its layout script (model gain error of range H), a restart
+drawn longer in its layout script (model gain error of range H at tt), a restart
 on the second CLK edge (logic bench), and a tap ring of gm_core tied to the
 other pair's tail (LVS).
 

@@ -837,3 +837,628 @@ divider read 84.27°, 61.56° and 58.62° for range H, range L and the
 common-mode loop, against 84.27°, 61.59° and 58.78° with Magic's netlist
 and KLU, in 23 s, and the noise bench read 31.909 nV/√Hz, as with Magic's
 netlist, in 10 s.
+
+30. Shared harness, a shorter input deck and shorter bridge conversions
+-----------------------------------------------------------------------
+
+The input, supply-rejection and power-down benches take their supply, bias
+source, clock with its chopper-edge breakpoints, amplifier and ADC load from
+benches/circuit_harness.spice. Each deck puts its bridge and its CONV, RANGE
+and EN drive ahead of the include, so that a mismatch sample is drawn in the
+order bridge, amplifier, ADC load, as in the transfer and bridge benches.
+The amplifier's supply has 1 Ohm and 1 nF of decoupling, and the ADC load
+has a supply of its own, so that Vdd carries the amplifier and its bias
+current alone, as the power-down bench needs. The power-down bench keeps a
+supply of its own for its bridge.
+
+The transfer, bridge and supply benches keep their own lines, because the
+harness would change their circuits. The transfer and bridge benches put
+the ADC load on the amplifier's supply, and the supply bench has an ideal
+source. The transfer's figures also move with the order of its lines alone.
+Its deck with the bridge and the CONV, RANGE and EN drive moved ahead of the
+supplies read the same gain errors at tt in the same 7,838 timepoints, and
+an offset of 0.00048107 uV in place of 0.00048081 uV. The transfer deck is
+unchanged, and its runs at tt without samples before and after the change
+read -0.0072332 %, -0.0014973 % and 0.00048081 uV, each in 7,838
+timepoints.
+
+The input bench reads the bias current and the input impedance from four
+conversions of 128 CLK periods in range H, zero input and +FS, each as a DEM
+pair, in place of six, and the supply rejection has a deck of its own. The
+input currents are integrated over one chopper period from the middle of a
+half-period of the read period. Such a window must hold no restart, where
+the DEM multiplexer switches, and no part of another conversion. The ADC
+runs conversions of 64·n CLK periods, and n = 2 is the shortest that holds
+the window, so the input bench keeps conversions of 128. Its run ends
+0.1 us after the last sample, ahead of the chopper and DEM edges of the
+next restart. The former deck, cut to these four conversions in this way
+and otherwise unchanged, read 0.0202763 nA and 21.5784 MOhm at tt, the
+figures of its six conversions to every printed digit, in 6,806 timepoints
+in place of 10,343.
+
+A first harness had the ideal supply of the power-down and supply benches.
+With it the input bench read a bias current of 0.0197446 nA at tt,
+0.0167894 nA at slow and 0.0144253 nA at fast, against 0.0202763 nA,
+0.0184332 nA and 0.0131510 nA before, while the impedance moved by at most
+0.022 %. At slow, the new deck with the former supply and ADC load, in the
+harness's order of lines, read 0.0184332 nA, and with the 1 Ohm supply and
+the ADC load on its own supply 0.0184273 nA. The supply impedance therefore
+sets part of the reading, and neither the order of the lines nor the ADC's
+supply does, so the harness keeps 1 Ohm and 1 nF. The power-down bench,
+which had an ideal supply, reads within 0.4 % of its former figures with it.
+
+benches/psrr.sp runs two transients of one mismatch sample, the first at
+the corner's supply and the second after ``alter`` has moved Vdd and the ADC
+load's supply by 100 mV towards the middle of the range. ``alter`` does not
+parse the netlist again, so the sample is kept. Each transient reads one
+DEM pair at zero input in conversions of 64 CLK periods read whole, as the
+transfer bench does, and the first adds one conversion at +FS. The output
+settles from start-up before the first sample, 27 us after EN, as in the
+transfer bench, and each supply is read in a transient of its own, so no
+settling from a supply step enters a reading. The figure is printed only if
+both transients reach their last sample, DEM toggles between the
+conversions of each pair, the supply moves by the set step within 1 mV, and
+the +FS conversion reaches the output at the nominal gain within 2 %. That
+conversion is in one DEM state, so it shows the gain within the DEM
+mismatch. The row reads the new deck's psrr_db, at tt over 3 samples as
+before.
+
+A mismatch sample is drawn by the order of the instances in one run, so a
+new deck draws other values for the same seed unless it keeps that order.
+The supply-rejection deck keeps the input deck's order of bridge,
+amplifier and ADC load, and its samples drew the same values. At the
+corner's supply the zero-input output, which the bridge's imbalance
+dominates, read 8.57302 mV, -2.73608 mV and 119.448 mV in samples 1 to 3,
+against 8.57305 mV, -2.73615 mV and 119.449 mV in the input deck. Any other
+order or set of instances in either deck would draw other values.
+
+The input-referred offset change is the output change over the gain less
+the input change, each of up to 36 uV, and it moved by 0.6 nV, 1.0 nV and
+3.3 nV in the three samples, which is 0.06 uV to 0.33 uV at the output,
+well below the solver's voltage tolerance of 10 uV. The figures moved by
+-0.30 dB, +0.99 dB and +4.87 dB, and the worst sample, which the row
+reads, from 135.656 dB to 135.358 dB, against a limit of 80 dB.
+
+The bridge bench converts every 64 CLK periods in sign-off, one chopper
+period read whole, as the transfer bench does. Its step at the restart of
+conversion 2 and its reader are unchanged, and the post command reads two
+half-periods a conversion. ``make bridge-long`` sets 4096 CLK periods and
+was not run. Its reader's arguments still hold, because 128 half-periods of
+20 us are one conversion of 4096 CLK periods, and the bench's own reader,
+with two half-periods, refuses that record at the spacing of the DEM edges,
+as the Makefile expects. Item 32 then moved the bridge's first restart and
+its end, and the record ends given there follow.
+
+The runs before the change are ``signoff sim signoff/bolmira.toml BENCH
+--corner CORNER --samples 0 -j 1`` on revision 6ba25dd, with gm_core and
+feedback_divider extracted and the five other blocks as schematics, and the
+runs after are the same commands on the new decks. The supply rejection was
+read without ``--samples``, which gives the row's 3 samples at tt, from the
+input deck before and from the supply-rejection deck after. The following
+table gives the figures of the input, supply-rejection and power-down rows.
+
+=====================  ============  ============
+Figure                 Before        After
+=====================  ============  ============
+input_bias_na, tt      0.0202763     0.0202965
+input_bias_na, slow    0.0184332     0.0184273
+input_bias_na, fast    0.0131510     0.0131821
+input_impedance, tt    21.5784       21.5785
+input_impedance, slow  21.9852       21.9846
+input_impedance, fast  21.0649       21.0642
+psrr_db, sample 1      135.656       135.358
+psrr_db, sample 2      140.610       141.595
+psrr_db, sample 3      142.410       147.278
+idd_off_ua, tt         0.00216234    0.00215504
+idd_off_ua, slow       0.00206431    0.00206242
+idd_off_ua, fast       0.00448069    0.00446446
+=====================  ============  ============
+
+The bridge bench's step errors moved by at most 0.00026 %, in range H at
+fast, where the limit is ±0.25 %. The table gives them for both ranges.
+
+======  ============  ============  ============  ============
+Corner  H before (%)  H after (%)   L before (%)  L after (%)
+======  ============  ============  ============  ============
+tt      -0.00736956   -0.00754213   -0.00120903   -0.00120729
+slow    -0.00621863   -0.00624269   -0.00143176   -0.00142941
+fast    -0.0479897    -0.0482483    -0.00870076   -0.00869988
+======  ============  ============  ============  ============
+
+The next table gives the timepoints and the analysis time of every run.
+The power-down deck printed no analysis time before the change, so its
+before column gives the user time of the whole ``signoff sim`` command,
+which exceeded the analysis time by 5 s to 8 s in the runs after. The runs
+shared the machine with other simulations, so their times compare only
+roughly.
+
+================  ==========  ==========  ========  ========
+Run               Timepoints  Timepoints  Analysis  Analysis
+                  before      after       before    after
+================  ==========  ==========  ========  ========
+input, tt         10,343      6,805       306 s     206 s
+input, slow       10,198      6,686       245 s     164 s
+input, fast       10,621      6,988       289 s     212 s
+psrr, sample 1    10,477      4,760       266 s     159 s
+psrr, sample 2    10,638      4,842       281 s     139 s
+psrr, sample 3    10,351      4,703       310 s     137 s
+bridge, tt, H     7,068       4,054       195 s     124 s
+bridge, tt, L     7,180       4,092       227 s     156 s
+bridge, slow, H   6,894       3,974       213 s     138 s
+bridge, slow, L   6,996       4,016       207 s     150 s
+bridge, fast, H   7,312       4,169       201 s     160 s
+bridge, fast, L   7,402       4,204       210 s     170 s
+power_down, tt    3,582       3,581       86 s      112 s
+power_down, slow  3,475       3,470       98 s      82 s
+power_down, fast  3,635       3,620       95 s      91 s
+transfer, tt      7,838       7,838       244 s     254 s
+================  ==========  ==========  ========  ========
+
+The six runs that CI makes of the input and supply-rejection rows took
+62,628 timepoints and 28.3 minutes of analysis before, and 34,784 and
+17.0 minutes after. The six bridge runs took 42,852 timepoints and
+20.9 minutes before, and 24,509 and 15.0 minutes after. Together the two
+benches save about 17 of the 49 CPU-minutes that they took on this machine.
+
+31. Breakpoints and record length of the ramp-harness benches
+--------------------------------------------------------------
+
+The ramp harness (startup, recovery and slow_ramp) put two breakpoints
+0.1 ns apart 5 ns ahead of every CLK rising edge (item 27). ngspice restarts
+its step after each from about 10 ps, so every CLK period cost about 17
+timepoints where a quiet period costs one or two. The start-up bench at tt
+took 13,575 and 13,326 timepoints for its two transients of 240 us, against
+7,800 for the 332 us of the transfer run. The runs of these benches that CI
+makes took 60.9 CPU-minutes of analysis in the runs below.
+
+CONV stays low in these benches, so a sequencer output can change only at
+the release, at the range latch and at the chopper edges. EN, and RANGE
+where it follows the logic supply, reach the pin threshold at half the ramp
+time at every corner, because the threshold is half of the corner's final
+logic supply and the ramp ends at that supply. The ramp times of 10 us and
+1 ms are even numbers of CLK periods, which puts the crossing on a CLK
+falling edge. The reset synchroniser then releases the sequencer at the
+second rising edge, 1.5 CLK periods after the crossing (5.9375 us and
+500.9375 us), the chopper toggles every 32 periods from there, and range_l
+takes RANGE one period after the release. The harness now derives run_edge
+from ramp_time and includes benches/chopper_edges.spice with restart at the
+same edge, adds one pair ahead of the range latch, and sets one timepoint a
+quarter period after the crossing, because adc_bridge sees the crossing only
+at an analog timepoint and would otherwise release the sequencer a period
+late. benches/sequencer_edges.spice is removed, and
+benches/chopper_edges.spice is unchanged.
+
+The sequencer outputs were saved in one run of each deck below, the deck
+that ``signoff sim`` writes with these breakpoints and records of 120 us,
+before the settling breakpoints below were added, run by ngspice directly
+with the outputs saved. The following table gives the instants at which they
+crossed half of the logic supply. Every output edge came 1.1 ns to 3.5 ns
+after the CLK rising edge that the scheme names, which is the 1 ns delay of
+d_cosim and the output buffer, slower at a low logic supply. Each edge
+therefore came at least 6 ns after its pair of breakpoints. No log reported
+the analog time behind the co-simulation.
+
+======================  ===========  ===========  ===========  ===================
+Run                     EN crossing  enable       range_l      Chopper edges
+======================  ===========  ===========  ===========  ===================
+startup, tt             5.0000 us    5.9387 us    6.5637 us    5 from 25.9386 us
+startup, slow           5.0000 us    5.9389 us    6.5638 us    5 from 25.9387 us
+startup, fast           5.0000 us    5.9386 us    6.5636 us    5 from 25.9386 us
+recovery, fs_3v0_hot    5.0000 us    5.9387 us    none         5 from 25.9386 us
+slow_ramp, slow         500.000 us   500.9402 us  501.5652 us  28 from 520.9396 us
+slow_ramp, fast         500.000 us   500.9387 us  501.5637 us  28 from 520.9386 us
+======================  ===========  ===========  ===========  ===================
+
+The range H transients of the start-up bench gave the same instants without
+a range_l edge, and the chopper edges followed at 20 us intervals in every
+run.
+
+A settling time is read where the output enters its 15 mV band at about
+20 mV/us, so 1 mV of integration error moves it by about 50 ns. With
+breakpoints only at the sequencer edges the figures moved by up to 65 ns
+(recovery at slow read 5.897 us against 5.961 us, start-up range H at tt
+11.738 us against 11.771 us). The same decks at reltol = 1e-4 read 5.960 us
+and 11.771 us, so the dense restarts of the earlier breakpoints had held the
+integration error down. benches/settle_edges.spice therefore puts the pair
+of breakpoints ahead of each of 16 CLK rising edges, from the release of the
+sequencer in the start-up bench and from the release of the outputs in the
+recovery bench, which brought every figure back to within 9 ns. The slow
+ramp reads its figure on the supply ramp and does without them.
+
+The slow_ramp bench at the slow corner then stopped with "timestep too
+small" at node inp at 708.03 us. At that corner the chopper level shifter
+followed the chopper rising edge at 520.94 us but none of the later edges,
+and switched by itself at 708.18 us, when the logic supply reached 0.765 V,
+with no breakpoint ahead of it. The steps of the slow ramp were up to 1 us.
+Held to 0.5 us, as in the start-up and recovery benches, the run passed and
+read the same figure. The same run showed the bias on (xdut.xamplifier.on at
+VDD) from about 245 us, at VDD = 0.74 V, while EN was still low, which is
+the power-up state of item 28 at the slow corner as well.
+
+The records were cut short to check the record length. The settling figures
+of the 240 us start-up and recovery records of the earlier runs, read with
+the last chopper period of a record cut at 200 us, 160 us, 120 us and
+100 us, agreed with those of the whole records to the six digits printed, at
+tt, slow and fast. The slow ramp records cut at 1.12 ms, 1.08 ms and 1.06 ms
+read the same -10.4469 us at slow and within 0.8 ns of -8.7433 us at fast.
+The recovery records at fs_3v0_hot agreed in the same way. The start-up and
+recovery benches now simulate 120 us (three chopper periods) and the slow
+ramp two chopper periods after the ramp (1.08 ms). The --end arguments of
+the three benches in signoff/bolmira.toml and signoff/crossings.toml and the
+record length of doc/plots/startup.py follow.
+
+Each run below is one ``signoff sim signoff/bolmira.toml BENCH --corner
+CORNER --samples 0 -j 1`` (the recovery row at fs_3v0_hot from
+signoff/crossings.toml) with gm_core and feedback_divider extracted and five
+schematics, all on one machine that other simulations shared. The following
+table compares the runs before the change with those of the final benches.
+The start-up rows give range L and range H.
+
+======================  ===============  ===============  ========  ========  =================  =================
+Run                     Timepoints       Timepoints       Analysis  Analysis  Settling           Settling
+                        before           after            before    after     before             after
+======================  ===============  ===============  ========  ========  =================  =================
+startup, tt             13,575, 13,326   4,115, 3,874     591 s     184 s     10.932, 11.771 us  10.932, 11.763 us
+startup, slow           12,920, 12,678   3,450, 3,262     533 s     142 s     10.895, 10.898 us  10.894, 10.898 us
+startup, fast           13,475, 13,252   3,884, 3,688     551 s     208 s     10.908, 11.164 us  10.908, 11.161 us
+recovery, tt            13,457           4,061            249 s     109 s     5.033 us           5.036 us
+recovery, slow          12,869           3,469            267 s     96 s      5.961 us           5.961 us
+recovery, fast          13,381           3,848            310 s     103 s     4.285 us           4.281 us
+recovery, fs_3v0_hot    13,146           3,863            311 s     98 s      5.222 us           5.222 us
+slow_ramp, slow         46,237           15,908           841 s     435 s     -10.447 us         -10.447 us
+slow_ramp, fast         48,258           17,843           882 s     398 s     -8.743 us          -8.743 us
+======================  ===============  ===============  ========  ========  =================  =================
+
+The rows that CI runs (start-up and recovery at three corners, the slow ramp
+at slow and the recovery row of the crossings) took 60.9 CPU-minutes of
+analysis before and 22.9 after. Breakpoints alone, on the records of 240 us
+and 1.16 ms and without the settling breakpoints, took 435 s, 384 s and
+388 s for the start-up bench at tt, slow and fast, 200 s, 153 s and 205 s
+for recovery, 195 s for the recovery crossing and 509 s and 524 s for the
+slow ramp at slow and fast, 41.1 CPU-minutes for the rows that CI runs. The
+breakpoints therefore saved 19.7 CPU-minutes, and the shorter records with
+the settling breakpoints 18.2 more. The analysis time fell less than the
+timepoints, by 69 % against 70 % for the start-up bench at tt and by 48 %
+against 66 % for the slow ramp at slow. Analysis times on this machine
+varied by up to 15 % with its load, which was heavier during the runs before
+the change. The decks of those runs of the start-up bench at tt and the
+recovery bench at slow, run again at the end beside the final runs, took
+551 s and 246 s against 591 s and 267 s, so the times before the change read
+about 7 % high against those after it.
+
+The slow ramp at tt with the final benches stopped with "timestep too small"
+at node inp at 463.50 us, with EN low, where the chopper level shifter
+resolves from its power-up state (items 27 and 28). It took 3,725 timepoints
+and 72 s of analysis to that point.
+
+32. CPU time of the sign-off run
+--------------------------------
+
+CI took 258 CPU-minutes of user time on the review machine at revision
+6ba25dd, where the 30 transfer runs averaged 191 s of analysis, and must
+come down to about 170 there, so that five more extracted blocks and the
+slow ramp at a second corner still fit within 200. The transfer bench of
+that revision at tt without samples took 197.6 s of analysis and 7,838
+timepoints on this machine with nothing else running, against 199 s on the
+review machine, so the two machines compare one to one. Items 30 and 31
+shortened the input, bridge and ramp-harness benches. This item gives the
+other changes and the whole run.
+
+The planted divider fault reran model_gain_error_h at every corner and
+sample where the row runs, nine model runs. A row of the project,
+model_gain_error_h_tt, reads the same figure at tt without samples, and the
+fault is aimed at it. ``signoff sim signoff/bolmira.toml model --corner tt
+--samples 0`` read -0.00699 % on the clean circuit and -0.639 % with the
+fault's patch applied to a copy and the extraction made again, against a
+limit of ±0.25 %. The fault now costs one model run, and the row one run of
+the clean circuit.
+
+The transfer harness ran first at reltol = 2e-3 in place of 1e-3. The
+following table gives the transfer bench at both tolerances, at tt without samples
+and at slow and fast over mismatch samples 1 to 3, on the same netlists
+(gm_core and feedback_divider extracted, five schematics) and so with the
+same draws. The runs at 1e-3 at slow come from a CI run of revision 6ba25dd
+that was stopped after them, and the others from ``signoff sim``.
+
+=========  ===========  ===========  =============  =============  =============  ===========  ===========
+Run        Timepoints,  Timepoints,  Gain error H,  Gain error H,  Gain error L,  Offset,      Offset,
+           1e-3         2e-3         1e-3           2e-3           both           1e-3         2e-3
+=========  ===========  ===========  =============  =============  =============  ===========  ===========
+tt         7,838        6,530        -0.0072332 %   -0.0071020 %   -0.0014973 %   +0.0005 uV   -0.0023 uV
+slow, 1    7,713        6,343        +0.0151572 %   +0.0151683 %   -0.0182926 %   -3.6857 uV   -3.6848 uV
+slow, 2    7,833        6,525        +0.0125456 %   +0.0125259 %   +0.0166448 %   -1.7120 uV   -1.7140 uV
+slow, 3    7,603        6,295        +0.0453873 %   +0.0454184 %   +0.0144741 %   -0.0055 uV   -0.0098 uV
+fast, 1    7,648        6,436        -0.0234762 %   -0.0234742 %   -0.0275668 %   -3.1870 uV   -3.1871 uV
+fast, 2    7,753        6,446        -0.0406054 %   -0.0406038 %   +0.0046993 %   -0.6134 uV   -0.6132 uV
+fast, 3    7,626        6,357        +0.0040347 %   +0.0040793 %   +0.0066513 %   -0.0943 uV   -0.0887 uV
+=========  ===========  ===========  =============  =============  =============  ===========  ===========
+
+The looser tolerance took 16 % to 18 % fewer timepoints. The largest change
+of a gain figure was 0.00013 %, range H at tt, and of an offset 0.006 uV.
+Range L moved in no printed digit.
+
+A second step to reltol = 4e-3 was measured on the same samples after the
+switches of item 33 had moved their draws, against the runs at 2e-3 of the
+CI run of revision 2ae8fe7 and one ``signoff sim`` run at tt. The table
+gives it in the same way.
+
+=========  ===========  ===========  =============  =============  =============  ===========  ===========
+Run        Timepoints,  Timepoints,  Gain error H,  Gain error H,  Gain error L,  Offset,      Offset,
+           2e-3         4e-3         2e-3           4e-3           2e-3           2e-3         4e-3
+=========  ===========  ===========  =============  =============  =============  ===========  ===========
+tt         6,256        5,145        -0.0071021 %   -0.0071000 %   -0.0014973 %   -0.0023 uV   -0.0002 uV
+slow, 1    6,080        5,075        -0.0067103 %   -0.0067019 %   +0.0088879 %   -3.6848 uV   -3.6844 uV
+slow, 2    6,240        5,151        -0.0272754 %   -0.0272601 %   -0.0190573 %   -1.7115 uV   -1.7072 uV
+slow, 3    6,055        5,020        -0.0124307 %   -0.0124190 %   -0.0030567 %   -0.0091 uV   -0.0090 uV
+fast, 1    6,158        5,034        -0.0452066 %   -0.0452042 %   -0.0003134 %   -3.1868 uV   -3.1872 uV
+fast, 2    6,180        5,100        -0.0802962 %   -0.0802930 %   -0.0309293 %   -0.6133 uV   -0.6133 uV
+fast, 3    6,140        5,049        -0.0537123 %   -0.0537063 %   -0.0109159 %   -0.0885 uV   -0.0884 uV
+=========  ===========  ===========  =============  =============  =============  ===========  ===========
+
+It took another 17 % to 18 % fewer timepoints. Gain error H moved by at most
+0.000015 % and range L by at most 0.0000001 %, and no offset by more than
+0.005 uV. The full-scale offset bench at slow, which shares the harness,
+read +0.0121273 % and +0.0352566 % at 4e-3 against +0.0121188 % and
++0.0352566 % at 2e-3. In the CI run of revision f747807, without the
+switches and so with the draws of the first table, three of the 30 transfer
+runs at 4e-3 stopped with "timestep too small" at node vdd, tt sample 1 at
+7.63 us, tt sample 9 at 92.23 us, 46 ns after the restart of conversion 2,
+and fast sample 1 at 172.23 us, 46 ns after the restart of conversion 4. The
+harness went back to 2e-3, and all 30 runs then ended (``signoff sim
+signoff/bolmira.toml transfer`` on revision e6349c9), with the worst 3σ
+figures -0.1291 % and -0.0505 % at fast and 16.25 uV at tt.
+
+The transfer, full-scale offset and bridge runs now end 0.1 us after their
+last sample, ahead of the chopper and DEM edges of the next restart, as the
+model and supply-rejection decks do. The transfer at tt then took 6,262
+timepoints in place of 6,530 and read the same figures to every printed
+digit. The bridge bench now restarts the chopper 7 us after EN, as the
+transfer bench does, in place of 37 us, and runs at reltol = 2e-3 too. The
+table gives its step errors and timepoints with the 64-CLK conversions of
+item 30, with the earlier restart and end, and with the looser tolerance as
+well, each from one ``signoff sim`` run without samples.
+
+=============  ==========================  ==========================  ==========================
+Corner, range  Item 30                     Earlier restart and end     And reltol = 2e-3
+=============  ==========================  ==========================  ==========================
+tt, H          -0.00754213 %, 4,054        -0.00700110 %, 3,590        -0.00699492 %, 3,011
+tt, L          -0.00120729 %, 4,092        -0.00120674 %, 3,820        -0.00120686 %, 3,214
+slow, H        -0.00624269 %, 3,974        -0.00536636 %, 3,534        -0.00535785 %, 2,897
+slow, L        -0.00142941 %, 4,016        -0.00142792 %, 3,759        -0.00142790 %, 3,095
+fast, H        -0.04824830 %, 4,169        -0.04795870 %, 3,607        -0.04796110 %, 3,041
+fast, L        -0.00869988 %, 4,204        -0.00869996 %, 3,848        -0.00870008 %, 3,239
+=============  ==========================  ==========================  ==========================
+
+The earlier restart moved range H at slow by 0.0009 %, about 11 uV of the
+output step, which is the size of the solver's voltage tolerance, and every
+other step error by less than 0.0006 %. The tolerance moved none by more
+than 0.00001 %. ``make bridge-long`` keeps the same timing with conversions
+of 4096 CLK periods, so its record now ends at 10,252.0875 us.
+
+The supply-rejection deck at reltol = 2e-3 read 135.346 dB, 141.622 dB and
+147.379 dB in samples 1 to 3, in place of 135.358 dB, 141.595 dB and
+147.278 dB, with 16 % fewer timepoints, and runs at that tolerance. The
+input deck does not. At 2e-3 its bias current read 0.0228 nA, 0.0217 nA and
+0.0146 nA at tt, slow and fast, in place of 0.0203 nA, 0.0184 nA and
+0.0132 nA, 11 % to 17 % higher, because the reading is a small difference
+of integrated currents. It keeps 1e-3.
+
+The supply bench averages the VDD current over one chopper period, from
+60 us to 100 us, in place of three from 180 us to 300 us. One run at tt read
+168.414 uA over the one period and 168.413 uA over the three, and the bench
+now takes 1,899 timepoints in place of 5,449. The planted output-stage fault
+reruns this bench.
+
+``make signoff`` starts the four configurations side by side and prints each
+report whole as its run ends, so the short configurations no longer add
+their wall time to that of signoff/bolmira.toml.
+
+Three CI runs were made on clean clones of the project with an empty HOME
+(``time bash .ci/run``), on this machine with no other simulation running. The
+table gives them, with the mean analysis time and timepoints of their 30
+transfer runs.
+
+========  ====================================  ========  ==========  ============  ============================================
+Revision  Circuit and transfer tolerance        Wall      User        Transfer      Result
+========  ====================================  ========  ==========  ============  ============================================
+2ae8fe7   output switches of item 33, 2e-3      30.9 min  206.8 min   216 s, 6,189  slow_ramp and model fast sample 3 stopped
+f747807   without the switches, 4e-3            25.1 min  161.9 min   156 s, 4,743  three transfer runs stopped (above)
+e6349c9   without the switches, 2e-3            30.6 min  199.8 min   198 s, 6,190  SIGNOFF PASS for all four configurations
+========  ====================================  ========  ==========  ============  ============================================
+
+The budget of 170 CPU-minutes holds where the transfer runs average 191 s,
+so the run of e6349c9 is held to 176 CPU-minutes and exceeds it by 13 %,
+and it exceeds its 30 minutes of wall time by 0.6 minutes. Its transfer runs
+take about a fifth fewer timepoints than those of 6ba25dd by which the
+budget was set. The transfer bench of 6ba25dd, run 30 times eight at a time
+after the CI run (``signoff sim signoff/bolmira.toml transfer -j 8`` on that
+revision), averaged 194 s, which puts the budget at 173 CPU-minutes, still
+below the run. The analysis times of the same benches, with the same
+timepoints, differed by up to 43 % between the runs of f747807 and e6349c9
+(the ten model runs took 15.5 and 22.1 minutes), so one CI run places the
+user time on this machine only within that spread. CI's time stays on the
+pending list.
+
+The table gives each bench's runs, timepoints and ngspice analysis time
+before the changes (the review machine's CI run of 6ba25dd, and runs on
+this machine for the timepoints) and in the CI run of e6349c9. The
+analysis times of the two machines compare only roughly, since a transfer
+timepoint took about 24 ms there and 32 ms here.
+
+===================================  ========  ========  ===========  ===========  ===========  ===========
+Bench                                Runs      Runs      Timepoints   Timepoints   Analysis     Analysis
+                                     before    after     before       after        before       after
+===================================  ========  ========  ===========  ===========  ===========  ===========
+transfer                             30        30        about 234k   185,716      95.7 min     99.0 min
+model, with the divider fault        18        11        about 60k    36,800       31.0 min     24.3 min
+start-up                             3         3         79,226       22,273       26.5 min     13.1 min
+input and supply rejection           6         6         62,628       32,494       27.8 min     17.6 min
+bridge                               6         6         42,852       18,497       20.4 min     11.3 min
+recovery                             3         3         39,707       11,378       13.7 min     6.2 min
+slow ramp                            1         1         46,237       15,908       13.2 min     7.6 min
+power-down                           3         3         10,692       10,671       4.6 min      5.3 min
+supply, with the output-stage fault  2         2         10,898       3,798        about 8.4    2.2 min
+full-scale offset                    1         1         about 7,800  6,117        3.6 min      3.0 min
+===================================  ========  ========  ===========  ===========  ===========  ===========
+
+The model run under the divider fault and the supply run under the
+output-stage fault are in the faults of the run, whose analysis times this
+table estimates from the clean runs of the same benches.
+
+33. Outputs with EN low
+-----------------------
+
+EN low clamps the output devices off and leaves OUTP and OUTN at high
+impedance, with the divider string, its lead capacitors and the gates of
+pair B on them. The benches that hold EN low set a shunt conductance on
+every node (rshunt = 1e12), and the ramp harness took it after a start-up
+run stopped with "timestep too small" while EN was low (item 27).
+
+Two NMOS of 1 um by 2 um, one from each output to VSS with its gate on onb,
+the complement of the enable at VDD level that the clamps use, were added to
+output_stage and measured. The long channel kept the leakage of each switch
+with EN high at 1.42 pA at VDD/2 and 1.63 pA at VDD at the fast corner, a
+tenth of that of a 0.45 um device. The table gives the resistance from OUTP
+to VSS with EN low, as the step of OUTP under 1 uA in the power-down deck
+without rshunt, the same switch alone at VDS = 10 mV, and the mean and the
+peak of OUTP over one ADC period from 80 us after EN fell. The ADC load of
+the bench keeps sampling with EN low, and each track edge shares its
+capacitor, reset to VDD/2, with the output, which the switch then
+discharges. gm_core and feedback_divider were extracted, the five other
+blocks were schematics.
+
+======  ===================  ============  ==========  ==========
+Corner  Resistance, circuit  Switch alone  OUTP, mean  OUTP, peak
+======  ===================  ============  ==========  ==========
+tt      6.57 kOhm            6.80 kOhm     1.81 mV     0.83 V
+slow    6.09 kOhm            6.26 kOhm     1.68 mV     0.79 V
+fast    7.13 kOhm            7.41 kOhm     1.95 mV     0.87 V
+======  ===================  ============  ==========  ==========
+
+The sense taps, the gates of pair B and the centre tap followed the outputs
+through the string and the selected range switch. They lose that path only
+while neither h nor l is high, in the break-before-make gap of a range
+change and during a supply ramp before the range shifter has resolved. The
+power_down bench read 0.00265 uA, 0.00246 uA and 0.00792 uA at tt, slow and
+fast with the switches, against 0.00216 uA, 0.00206 uA and 0.00448 uA
+without. At fast the rise came from the off PMOS output devices, which then
+held all of VDD. The transfer gains at tt, slow and fast moved by at most
+0.0000014 %, the phase margins by at most 0.001° and the start-up times by
+0.02 us, and noise and supply current did not move in their printed digits
+(``signoff sim`` runs without samples).
+
+The switches did not remove the shunt from the benches that need it. The
+benches that release EN at 5 us reached their operating point with EN low
+only by gmin stepping without it, or fell back to a transient operating
+point where stepping failed, because source stepping starts from zero
+supplies, where onb is low and the string floats again, and the solver
+reported a singular matrix at its nodes. From such a point the transfer run
+at tt stopped at its first restart at a string node, and with guesses of
+0 V for the outputs and taps at 5.94 us at node inp. The start-up and
+recovery benches ran their first 60 us without the shunt at every corner.
+
+They did stop the power-up ramps where the level shifters of the clock
+driver resolve from their undefined power-up state (item 28). The table
+gives a copy of the slow-ramp bench at the slow corner with EN held low
+until 5 us after the ramp, from its own source. Every stop came at an
+instant where a shifter resolved in the runs without switches (the chopper
+shifter at 620.8 us and 633.0 us, the EN shifter at 653.3 us and 658.0 us,
+without and with the shunt), while onb was still below 1.2 mV and the
+switches did not yet conduct. From about 250 us the EN shifter held on at
+VDD with EN low, as in item 28, so the bias ran and the switches stayed
+off.
+
+===================================  ============================================  ==========  ========
+Circuit                              End                                           Timepoints  Analysis
+===================================  ============================================  ==========  ========
+Switches, without rshunt             stopped at 620.6 us (VDD 1.86 V), node inp    19,814      352 s
+Switches, rshunt                     stopped at 657.9 us (VDD 1.97 V), node inp    21,555      439 s
+No switches, without rshunt          ran to its end                                42,164      899 s
+No switches, rshunt                  ran to its end                                42,199      745 s
+Switch gates at VSS, rshunt          ran to its end                                42,204      650 s
+Switches 8 um long, without rshunt   stopped at 653.0 us (VDD 1.96 V), node inp    21,329      361 s
+Switches 8 um long, rshunt           ran to its end                                43,489      694 s
+===================================  ============================================  ==========  ========
+
+In the CI run of revision 2ae8fe7, with the switches and the breakpoints of
+item 31, the slow_ramp row at the slow corner stopped with "timestep too
+small" at node inp at 635.0 us, where the chopper shifter resolves while the
+logic supply is near the threshold of its pull-downs. With steps of at most
+0.25 us the same run stopped at 708.0 us, and at reltol = 2e-4 at 634.5 us.
+Without the switches it read -10.447 us, as in item 31. The same CI run
+also lost the model deck's fast sample 3, whose draws the switches had
+moved, at the IBIAS pin 41.5 ns after the chopper and DEM edges at 40 us,
+as in item 23. That sample ran with the switches at reltol = 1e-4 in the
+transient, which cost a third more timepoints, and sample 2 stopped at
+5e-4.
+
+A pull-down driven from the EN shifter inherits that shifter's power-up
+state, so the outputs would be neither held nor free while VDD_LOGIC is
+below its threshold, and with it the power-up ramps stopped where they ran
+without it. The switches are therefore left out until the shifters have a defined power-up state, and
+OUTP and OUTN stay at high impedance with EN low. The datasheet says so.
+
+Once the benches of items 30 to 32 had been merged, the ramp harness and the
+power-down deck were run without rshunt and with the switches at tt, slow
+and fast (``signoff sim signoff/bolmira.toml startup recovery slow_ramp
+power_down --corner tt,slow,fast --samples 0`` on a copy of revision
+2ae8fe7). Start-up and recovery ran and read within 0.04 us of the runs with
+the shunt, the slow ramp stopped at slow at 707.5 us, and at tt the
+power-down deck's operating point with EN low failed. Every bench that holds
+EN low therefore keeps the shunt. It holds the nodes that float with EN low
+(the outputs, the divider string and the gates of pair B) at VSS in the operating point and keeps the matrix
+regular while the power-up ramps pass the shifters' resolutions. It carries
+about 2 nA from VDD, 3.3 pA for every node at VDD, so the power_down figure
+is that much above the amplifier's own current.
+
+34. Offset common to both chopper phases in the model deck
+----------------------------------------------------------
+
+The held operating points of the model deck (benches/model.sp, ``signoff
+sim signoff/bolmira.toml model --corner tt``, three mismatch samples, gm_core
+and feedback_divider extracted, five schematics, without the switches of
+item 33) read a differential output of -26.21 mV in chopper phase 1 and
++97.14 mV in phase 0 for sample 2 in range H. Half their sum, +35.47 mV, is
+common to both phases, 0.355 mV at the input, while the chopped transient
+of the same sample reads an offset of -1.28 uV.
+
+The common part is the signal of the bench's bridge, not an offset of the
+amplifier. The four rppd arms of the bridge fixture, 10 um by 153.76 um,
+draw their mismatch as every rppd does, 0.038 % each, and the differential
+output of the bridge at zero signal has a standard deviation of VDD/2 times
+that, 0.63 mV. In sample 2 the bridge puts +356.34 uV between INP and INN,
+which the opened-loop sweep of the same deck reads at zero sweep and the
+transient at its first point. A copy of the deck with INP and INN held at
+VDD/2 by two ideal sources, placed after every mismatched instance so that
+the sample is the same (the ripple stays at 61.676 mV), reads a common part
+of -0.115 mV in range H and -0.023 mV in range L, -1.15 uV at the input in
+both.
+
+The table gives, for each sample at tt in range H, the bridge's differential
+output, the common part of the held points divided by the chopped gain of
+DEM state 0, what is left of it after the bridge, and the chopped offset of
+DEM state 0 from the transient of the same deck.
+
+======  ===========  =====================  ========  ==============
+Sample  Bridge       Common part over gain  Left      Chopped offset
+======  ===========  =====================  ========  ==============
+1       -933.61 uV   -936.94 uV             -3.33 uV  -3.39 uV
+2       +356.34 uV   +355.20 uV             -1.14 uV  -1.42 uV
+3       +243.65 uV   +243.71 uV             +0.05 uV  -0.07 uV
+======  ===========  =====================  ========  ==============
+
+The transfer reading takes its intercept against the measured difference
+of INP and INN, so the bridge's own offset never enters the offset row or
+the gain. What is left is the amplifier's unchopped offset, which agrees
+with the chopped reading within 0.3 uV and is at most 3.4 uV in these three
+samples, against 40 uV at 3σ.
+
+The operating-point check of the model allowed 0.25 V of differential
+output at zero input, for a chopper ripple of up to 170 mV at 3σ in range
+H, while the bridge's own offset adds up to 190 mV at 3σ there, so a sound
+sample could fail it. The deck now prints the input difference at each held
+point, and model/parameters.py checks the differential output less the
+nominal gain times that input against the same 0.25 V. With the check so
+corrected and the switches of item 33 in place, ``signoff sim
+signoff/bolmira.toml model --corner tt --samples 0`` read gain errors of
+-0.00699 % and -0.00101 % and an agreement of 0.00048 %, as before both.

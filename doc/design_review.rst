@@ -341,7 +341,8 @@ unless a row names another run.
 
 The plan for drawing every block and the macro was reviewed once (V6 to
 V10), and the finished specification was reviewed against its netlists and a
-CI run on a second machine (W9 to W12). V6 to V10 apply to each block as it
+CI run on a second machine (W9 to W12, of which W10 to W12 stand in section
+5 with the runs that later covered them). V6 to V10 apply to each block as it
 is drawn. gm_core and feedback_divider are drawn, and output_stage,
 folded_cascode, cm_loop, bias, clock_driver and the macro cfia are still to
 come. The table gives each finding with the run that covers it. Figures come
@@ -421,36 +422,93 @@ extracted, unless a row names another run.
      - The whole-circuit transient runs only where the bench knows when EN
        is released.
      - serious
-     - The ramp harness puts two breakpoints ahead of every CLK rising
-       edge, and the benches with a set release keep the chopper-edge
-       breakpoints, which cost half the timepoints. benches/slow_ramp.sp
-       ramps both supplies over 1 ms with EN tied to the logic supply
-       (design notes, item 27).
-     - slow_ramp at slow: settled 10.45 us before the end of the ramp. Outside CI at tt the run stops at
-       463.6 us while EN is low, where the chopper level shifter resolves
-       from its power-up state, and one attempt to skew the latch stopped
-       start-up at fast (design notes, item 28). It is a listed miss in
-       signoff/pending. At fast the slow ramp read −8.74 us.
+     - EN follows the logic supply in the ramp harness and crosses its
+       threshold at half the ramp time at every corner, so the harness puts
+       its breakpoints ahead of the sequencer's own edges from the ramp time
+       (design notes, items 27 and 31). benches/slow_ramp.sp ramps both
+       supplies over 1 ms with EN tied to the logic supply.
+     - slow_ramp at slow: settled 10.45 us before the end of the ramp.
+       Outside CI at tt the run stops at 463.5 us while EN is low, where the
+       chopper level shifter resolves from its power-up state (design
+       notes, item 28). It is a listed miss in signoff/pending. At fast the
+       slow ramp read −8.74 us.
+
+5. Findings of the review of the drawn divider and of the plan for the other blocks
+-----------------------------------------------------------------------------------
+
+The landing that drew feedback_divider was reviewed against its netlists, a
+clean-clone CI run on the review machine and further whole-circuit runs
+(W10 to W15), and the plan for the remaining blocks and the macro was
+reviewed once (V11 to V15). The table gives the findings that the CI work
+covers, with the run and result of each. W14, W15, V11 and V13 to V15 come
+with the blocks and the macro. Figures come from the CI run of revision
+e6349c9 with gm_core and feedback_divider extracted and five schematics,
+unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
    * - W10
      - In power-down the outputs, the divider and the feedback gates float.
      - minor
-     - Not mended here. The benches that hold EN low keep a shunt
-       conductance on every node.
-     - Not run for this finding.
+     - Kept at high impedance, with the reason. Pull-down switches of 1 um
+       by 2 um on onb held the outputs within 2 mV of VSS and moved no
+       figure, but the power-up ramps then stopped where the level shifters
+       resolve from their undefined power-up state (W14), so they wait for
+       the shifters' defined state (design notes, item 33). The datasheet
+       states the high impedance. The benches that hold EN low keep their
+       shunt conductance, and the design notes give the nodes that need it
+       and why.
+     - power_down: 0.0045 uA at fast. Every bench that holds EN low ran to
+       its end. With the switches, the slow ramp at slow stopped at 635.0 us
+       in the CI run of 2ae8fe7, and a ramp with EN held low stopped at
+       620.6 us, both of which ran without them.
    * - W11
-     - CI took 317 CPU-minutes on a slower machine.
+     - CI takes 258 CPU-minutes on the review machine.
      - serious
-     - The transfer, full-scale offset and model decks convert every 64 CLK
-       periods and the bridge bench every 128, each read whole (design
-       notes, item 24). The transfer run at tt fell from 14,580 to about
-       7,800 timepoints with the gains unchanged within 0.00005 %.
-     - ``time bash .ci/run`` on a clean clone of 06b0386: 39.7 minutes of
-       wall time and 204.9 CPU-minutes of user time. The old transfer run
-       at tt took 251 s to 289 s on this machine, so the budget is 152 to
-       175 CPU-minutes here and is not met. It stays on the pending list,
-       with the largest items in the README.
+     - The divider fault moved to a model row at tt without samples, the
+       ramp harness puts its breakpoints on the sequencer's own edges, the
+       input, bridge, start-up, recovery, slow-ramp and supply records are
+       shorter, the supply rejection has a deck of its own, the transfer,
+       bridge and supply-rejection transients run at reltol = 2e-3, and the
+       configurations run side by side (design notes, items 30 to 32).
+     - ``time bash .ci/run`` on a clean clone of e6349c9: 30.6 minutes and
+       199.8 CPU-minutes, against 176 CPU-minutes scaled by its transfer runs
+       (198 s against 191 s). Over its budget by 13 % and on the pending list,
+       after three recorded CI runs.
    * - W12
      - An unexplained static offset in the model deck.
      - minor
-     - Not mended here.
-     - Not run for this finding.
+     - Traced to the bench's own bridge, whose rppd arms carry mismatch
+       (0.63 mV σ at zero signal). The transfer reading takes its intercept
+       against the measured input, so the offset never enters a row. The
+       model's operating-point check now leaves it out (design notes,
+       item 34).
+     - Model deck at tt, 3 samples: the bridge gave -933.6 uV, +356.3 uV and
+       +243.7 uV, and what is left, -3.3 uV to +0.05 uV, agrees with the
+       chopped offset within 0.3 uV.
+   * - W13
+     - Figures marked extracted come from a mostly schematic amplifier.
+     - minor
+     - The README's and the datasheet's tables name the blocks that were
+       extracted for each figure, and keep "extracted" alone for the macro
+       once it is extracted whole.
+     - The README's and the datasheet's tables against the notes of the CI
+       run, which gives every transistor row "met on the schematic" with
+       five blocks simulated from their schematics.
+   * - V12
+     - The CPU target left no room for what follows.
+     - serious
+     - CI first comes down towards 170 CPU-minutes on the review machine.
+       The slow ramp's time-out is set from its timed runs (7.3 and 6.6
+       minutes at slow and fast, time-out 20 minutes). The slow ramp at tt
+       in CI and the ramp with EN held low come with the level shifters'
+       defined power-up state.
+     - As W11. The slow ramp took 7.6 minutes at slow in the CI run, and
+       -10.45 us.

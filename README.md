@@ -36,35 +36,37 @@ rtl/sequencer.sv through ngspice's d_cosim with Verilator.
 ## 2. Results
 
 The table gives each row of the specification and of the project with its
-worst figure from the sign-off run of CI on revision 06b0386
+worst figure from the sign-off run of CI on revision e6349c9
 (`time bash .ci/run` on a clean clone, `signoff run` on each configuration),
 which ended SIGNOFF PASS for all four configurations, with three rows of
-the project's own on the pending list. gm_core and feedback_divider are simulated
-from their drawn and extracted layouts, the divider with its coupling
-capacitance counted to ground, and the other blocks are schematics with
-estimated wire loads. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V,
--20 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs passives). Gain error and
-offset are over 10 mismatch samples a corner, given as the worst of
-mean ± 3σ, and the model rows over 3 samples a corner. doc/datasheet.rst
-gives the same figures by range.
+the project's own on the pending list. gm_core and feedback_divider are
+simulated from their drawn and extracted layouts, the divider with its
+coupling capacitance counted to ground, and the other five blocks are
+schematics with estimated wire loads. No figure yet comes from a wholly
+extracted amplifier, so the netlist column names the blocks that were
+extracted. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -20 C, wcs
+passives) and fast (ff, 3.6 V, 85 C, bcs passives). Gain error and offset are
+over 10 mismatch samples a corner, given as the worst of mean ± 3σ, and the
+model rows over 3 samples a corner. doc/datasheet.rst gives the same figures
+by range.
 
 | Row | Limit | Worst figure | Netlist | Status |
 |---|---|---|---|---|
-| function_tt | ±0.25 % | -0.0074 % at tt, range H | extracted | met |
-| function | ±0.25 % | -0.048 % at fast, range H | extracted | met |
-| gain_error_h | ±0.25 % | -0.129 % at fast, 3σ | extracted | met |
-| gain_error_l | ±0.25 % | -0.050 % at fast, 3σ | extracted | met |
-| offset | ±40 µV | 16.3 µV at tt, 3σ | extracted | met |
-| inl_h | 500 ppm | 1.72 ppm at fast | extracted | met |
-| noise_h | 40 nV/√Hz | 34.99 nV/√Hz at fast | extracted | met |
-| phase_margin_h | 50° | 84.17° at fast | extracted | met |
-| phase_margin_l | 50° | 61.09° at fast | extracted | met |
-| phase_margin_cm | 50° | 54.68° at fast | extracted | met |
-| startup | 20 µs | 11.77 µs at tt | extracted | met |
-| supply_current | 300 µA | 168.4 µA at tt | extracted | met |
-| cm_gain_change (stretch) | 0.05 % | 0.039 % at tt | extracted | met |
-| gain_drift (stretch) | 10 ppm/°C | 4.23 ppm/°C at fast | extracted | met |
-| model_agreement | 0.05 % | 0.0072 % at slow | model and extracted | met |
+| function_tt | ±0.25 % | -0.0070 % at tt, range H | gm_core and divider extracted, five schematics | met |
+| function | ±0.25 % | -0.048 % at fast, range H | gm_core and divider extracted, five schematics | met |
+| gain_error_h | ±0.25 % | -0.129 % at fast, 3σ | gm_core and divider extracted, five schematics | met |
+| gain_error_l | ±0.25 % | -0.050 % at fast, 3σ | gm_core and divider extracted, five schematics | met |
+| offset | ±40 µV | 16.2 µV at tt, 3σ | gm_core and divider extracted, five schematics | met |
+| inl_h | 500 ppm | 1.72 ppm at fast | gm_core and divider extracted, five schematics | met |
+| noise_h | 40 nV/√Hz | 34.99 nV/√Hz at fast | gm_core and divider extracted, five schematics | met |
+| phase_margin_h | 50° | 84.17° at fast | gm_core and divider extracted, five schematics | met |
+| phase_margin_l | 50° | 61.09° at fast | gm_core and divider extracted, five schematics | met |
+| phase_margin_cm | 50° | 54.68° at fast | gm_core and divider extracted, five schematics | met |
+| startup | 20 µs | 11.76 µs at tt | gm_core and divider extracted, five schematics | met |
+| supply_current | 300 µA | 168.4 µA at tt | gm_core and divider extracted, five schematics | met |
+| cm_gain_change (stretch) | 0.05 % | 0.039 % at tt | gm_core and divider extracted, five schematics | met |
+| gain_drift (stretch) | 10 ppm/°C | 4.23 ppm/°C at fast | gm_core and divider extracted, five schematics | met |
+| model_agreement | 0.05 % | 0.0072 % at slow | model, and transistors with gm_core and divider extracted | met |
 | model_gain_error_h | ±0.25 % | +0.047 % at slow | model | met |
 | model_gain_error_l | ±0.25 % | -0.029 % at fast | model | met |
 | logic_bench | 0 | 0 failed checks | RTL | met |
@@ -72,47 +74,45 @@ gives the same figures by range.
 | flow_setup | 0 ns | 499.09 ns | routed layout | met |
 | flow_hold | 0 ns | 0.115 ns | routed layout | met |
 | flow_route | 0 | 0 violations | routed layout | met |
-| recovery | 20 µs | 5.96 µs at slow | extracted | met |
-| slow_ramp | 20 µs | -10.45 µs at slow | extracted | met |
-| power_down | 1 µA | 0.0045 µA at fast | extracted | met |
-| input_bias | 1 nA | 0.020 nA at tt | extracted | met |
-| input_impedance | 10 MOhm min | 21.07 MOhm at fast | extracted | met |
-| psrr | 80 dB min | 135.7 dB at tt | extracted | met |
-| full_scale_offset_h | ±0.25 % | +0.012 % at slow | extracted | met |
-| full_scale_offset_l | ±0.25 % | +0.035 % at slow | extracted | met |
+| recovery | 20 µs | 5.96 µs at slow | gm_core and divider extracted, five schematics | met |
+| slow_ramp | 20 µs | -10.45 µs at slow | gm_core and divider extracted, five schematics | met |
+| power_down | 1 µA | 0.0045 µA at fast | gm_core and divider extracted, five schematics | met |
+| input_bias | 1 nA | 0.020 nA at tt | gm_core and divider extracted, five schematics | met |
+| input_impedance | 10 MOhm min | 21.06 MOhm at fast | gm_core and divider extracted, five schematics | met |
+| psrr | 80 dB min | 135.3 dB at tt | gm_core and divider extracted, five schematics | met |
+| full_scale_offset_h | ±0.25 % | +0.012 % at slow | gm_core and divider extracted, five schematics | met |
+| full_scale_offset_l | ±0.25 % | +0.035 % at slow | gm_core and divider extracted, five schematics | met |
+| model_gain_error_h_tt | ±0.25 % | -0.0070 % at tt | model | met |
 
 The rows from recovery down are the project's own. Recovery releases the
 amplifier from both outputs held at VDD, where the divider cuts off pair B,
 and reads the settling time as the start-up row does. Slow_ramp ramps both
 supplies over 1 ms with EN tied to the logic supply, so the sequencer leaves
-reset at a CLK edge that the bench does not name, and counts the settling
-time from the end of the ramp. The outputs follow VDD/2 up the ramp, so the
-figure is negative. The same bench outside CI read -8.74 µs at fast and
-stopped at tt, where a level shifter resolves from its power-up state while
-EN is low (signoff/pending, design notes, items 27 and 28). Power_down reads
-the VDD current with EN low after a period of operation. Input_bias,
-input_impedance and psrr read the input current, the differential input
-impedance and the supply rejection with chopping running (benches/input.sp),
-psrr over 3 mismatch samples at tt, because a circuit without mismatch
-rejects the supply without limit. Full_scale_offset reads the gain at full
-scale and 3.0 V with the chopper ripple of the 3σ total offset of pairs,
-sinks and sources applied as a current between the folding nodes.
+reset halfway up the ramp, and counts the settling time from the end of the
+ramp. The outputs follow VDD/2 up the ramp, so the figure is negative. The
+same bench outside CI read -8.74 µs at fast and stopped at tt, where a level
+shifter resolves from its power-up state while EN is low (signoff/pending,
+design notes, items 27, 28 and 31). Power_down reads the VDD current with EN
+low after a period of operation, including about 2 nA that the benches'
+shunt conductance draws (design notes, item 33). Input_bias and
+input_impedance read the input current and the differential input impedance
+with chopping running (benches/input.sp), and psrr reads the supply
+rejection over 3 mismatch samples at tt (benches/psrr.sp), because a circuit
+without mismatch rejects the supply without limit. Full_scale_offset reads
+the gain at full scale and 3.0 V with the chopper ripple of the 3σ total
+offset of pairs, sinks and sources applied as a current between the folding
+nodes. Model_gain_error_h_tt reads the model's range H gain error at tt
+without samples, the row on which the planted divider fault is caught.
 
 The gain rows are mostly systematic at the fast corner. The table gives the
-mean and σ of the 10 transfer samples of each corner, extracted.
+mean and σ of the 10 transfer samples of each corner, with gm_core and the
+divider extracted and five schematics.
 
 | Row | tt mean, σ | slow mean, σ | fast mean, σ |
 |---|---|---|---|
 | gain_error_h | -0.005 %, 0.026 % | -0.003 %, 0.026 % | -0.049 %, 0.027 % |
-| gain_error_l | -0.003 %, 0.013 % | -0.003 %, 0.013 % | -0.012 %, 0.013 % |
+| gain_error_l | -0.003 %, 0.013 % | -0.003 %, 0.013 % | -0.013 %, 0.013 % |
 | offset | +0.9 µV, 5.1 µV | +0.7 µV, 5.1 µV | +1.0 µV, 5.0 µV |
-
-The same benches were run once with the divider as a schematic
-(`signoff sim` on revision d8a8b22 without the divider's layout key). Its
-worst figures were -0.106 % (gain_error_h, fast), -0.043 % (gain_error_l,
-fast), 64.53° (phase_margin_l, fast) and 55.42° (phase_margin_cm, fast), and
-the start-up bench stopped at fast during the supply ramp. The drawn divider
-costs about 3.4° of range L margin through its larger capacitance.
 
 The model (model/) computes the gain of each DEM state from Gm_A and Gm_B,
 the loop gain and the divider ratio that one ngspice deck a sample measures
@@ -148,10 +148,9 @@ ratio rows over 30 mismatch samples at each corner on the extracted netlist.
 
 The four planted faults were each caught in the same run: the output-stage
 reference width (supply_current, 629.6 µA), one range H sense unit of the
-divider drawn 10 µm longer in its layout script (model_gain_error_h, all 9
-runs from -0.61 % to -0.72 %), a restart on the second CLK edge
-(logic_bench, 16,267 failed checks) and a tap ring of gm_core tied to the
-other pair's tail (LVS).
+divider drawn 10 µm longer in its layout script (model_gain_error_h_tt,
+-0.639 %), a restart on the second CLK edge (logic_bench, 16,267 failed
+checks) and a tap ring of gm_core tied to the other pair's tail (LVS).
 
 The pending list holds three rows of the project's own, which signoff prints
 and does not judge. slow_ramp-tt is the slow ramp at tt, which stops while
@@ -161,38 +160,42 @@ because their regeneration on its lumped extraction stalled at fs, 3.0 V,
 -20 C. The guesses name no node inside the divider, and every DC voltage
 outside it is the same in both netlists.
 
+With EN low, OUTP and OUTN are at high impedance. Pull-down switches on the
+outputs were built and measured, and left out, because with them the
+power-up ramps stopped where the level shifters of the clock driver resolve
+from their undefined power-up state (design notes, item 33).
+
 The eight crossings of process, supply, temperature and passives that the
 locked corners leave out were run once on the schematic, without mismatch
 samples, with the configuration signoff/crossings.toml. Their figures are in
 the design notes, under the crossings of the specification's ranges. Every
 figure met its limit, and the one bench that stopped there (recovery at fs,
 3.0 V, 85 C) is kept as a row of that configuration, which CI runs and which
-reads 5.22 µs with both drawn blocks extracted.
+reads 5.22 µs with gm_core and the divider extracted.
 
 `make bridge-long`, with conversions of 4096 CLK periods as the ADC runs
 them, was run once on revision bef620b at the typical corner in range H,
 with the schematic divider and the earlier bridge timing. It read a step
 error of -0.0073 %, from 197,291 timepoints in 2,013 s of analysis. It was
-not run again after the divider was drawn.
+not run again after the divider was drawn or the bridge timing changed.
 
-The CI run took 39.7 minutes of wall time and 204.9 CPU-minutes of user
-time on 8 cores. On the same machine the transfer run at tt of the bench
-before the divider was drawn (revision 5c1bfad, conversions of 128 CLK
-periods, schematic divider) took 289 s of analysis after the run and 251 s
-at the start of the work, where the slowest machine seen took about 330 s.
-Scaled by those runs, the budget of 200 CPU-minutes on that machine is 152
-to 175 CPU-minutes here, so CI is 17 % to 35 % over it, and a 2-core machine
-of that speed would need close to its two hours. The transfer run at tt of
-the current bench took 209 s after the run, and 159 s on average in CI. The
-largest items, by the analysis time that ngspice reports, are the 30
-transfer runs (79 minutes), the 6 input runs (21), the 6 bridge runs (15),
-the 9 model runs and their 9 reruns under the divider fault (22) and the
-slow ramp (10). The divider's extraction makes every whole-circuit run about
-one and a half times as long as with its schematic (design notes, items 24
-and 29). The conversions of 64 CLK periods in the transfer and model decks
-and of 128 in the bridge bench halved those benches before the divider was
-drawn. CI's time stays on the pending list. These times vary from run to
-run with the load on the machine.
+The CI run took 30.6 minutes of wall time and 199.8 CPU-minutes of user
+time on 8 cores. Its 30 transfer runs averaged 198 s of analysis, against
+191 s on the review machine, where the budget is 170 CPU-minutes, so the
+budget scaled to this run is 176 CPU-minutes, and CI is 13 % over it and
+0.6 minutes over its 30 minutes of wall time. The transfer bench now takes
+about a fifth fewer timepoints than the one by which the budget was set. That
+bench (revision 6ba25dd) averaged 194 s in 30 runs eight at a time on the
+same machine after the CI run, which scales the budget to 173
+CPU-minutes, and CI is over that too. The review machine's CI run of
+6ba25dd took 258 CPU-minutes. By ngspice's analysis time the largest items
+of this run are the 30 transfer runs (99 minutes), the 10 model runs (22),
+the start-up bench (13), the bridge (11), the input bench (11), the slow ramp
+(8), the supply rejection (7) and the recovery bench (6). Design notes,
+item 32, gives the changes, their runs and three recorded CI runs. CI's time
+stays on the pending list. These times vary from run to run with the load
+on the machine, by up to 43 % for the same bench between two of the CI runs
+of item 32.
 
 ## 3. Tools
 
@@ -220,9 +223,12 @@ and the model, and then the whole sign-off, and prints the pending list:
 
 CI runs `.ci/run`, which installs the Python packages, calls `make test` and
 prints its wall and user time. `make signoff` runs every configuration in
-signoff/: bolmira.toml (the amplifier, kind models), gm_core.toml and
+signoff/ side by side and prints each report whole as its run ends:
+bolmira.toml (the amplifier, kind models), gm_core.toml and
 feedback_divider.toml (the drawn blocks, kind analog) and crossings.toml
-(the rows kept from the crossings). `make bridge-long` runs the bridge bench
+(the rows kept from the crossings). The amplifier's two configurations take
+their blocks, drawn layouts and benches from one included file,
+signoff/common/amplifier.toml. `make bridge-long` runs the bridge bench
 with conversions of 4096 CLK periods at the typical corner in range H, which
 takes about 35 minutes and is not part of sign-off.
 
@@ -254,6 +260,6 @@ The repository holds the following parts.
 | benches/ | One ngspice deck for each bench of the specification |
 | measure/ | Python that turns saved waveforms into readings |
 | gmid/ | gm/ID tables of the hv devices and their generator |
-| signoff/ | Sign-off configurations, locked limits and pending list |
+| signoff/ | Sign-off configurations, their shared blocks and benches, locked limits and pending list |
 | tests/ | pytest suite, its cases and the planted faults |
 | doc/ | Datasheet, design review, design notes and sequencer description |
