@@ -98,7 +98,7 @@ XFC   vdd 0 fold_p fold_n xp_p xp_n xn_p xn_n nbias vbn_casc vbp_src vbp_casc cm
 XOUT  vdd 0 xp_p xn_p xp_n xn_n outp outn nbias vbp_tail on onb output_stage
 XCM   vdd 0 cm_gate cmc nbias on onb cm_loop
 XDIV  outp outn fbp fbn cm h hb l lb vdd 0 feedback_divider
-XWIRE fbp fbn cm 0 wire_loads
+XWIRE fbp fbn cm cm_gate cmc fold_p fold_n xp_p xp_n outp outn 0 wire_loads
 
 * ---------------------------------------------------------------------------
 * Loop gain injection between the divider taps and the feedback gates

@@ -1,23 +1,25 @@
 # ---------------------------------------------------------------------------
 # layout.mk    Drawn blocks and their pictures
 # ---------------------------------------------------------------------------
-LAYOUT_BUILD := $(BUILD)/layout
-LAYOUT_GDS   := $(LAYOUT_BUILD)/gm_core.gds
-DIVIDER_GDS  := $(LAYOUT_BUILD)/feedback_divider.gds
+LAYOUT_BUILD   := $(BUILD)/layout
+LAYOUT_SCRIPTS := $(filter-out layout/drawing.py,$(wildcard layout/*.py))
+LAYOUT_BLOCKS  := $(basename $(notdir $(LAYOUT_SCRIPTS)))
+LAYOUT_GDS     := $(LAYOUT_BLOCKS:%=$(LAYOUT_BUILD)/%.gds)
+
+# Picture sizes in pixels, width and height
+PICTURE_gm_core          := 900 1200
+PICTURE_feedback_divider := 900 1000
 
 .PHONY: layout layout-plot
 
-all: $(LAYOUT_GDS) $(DIVIDER_GDS)
+all: $(LAYOUT_GDS)
 
-layout: $(LAYOUT_GDS) $(DIVIDER_GDS)
+layout: $(LAYOUT_GDS)
 
-$(LAYOUT_GDS): layout/gm_core.py layout/drawing.py make/layout.mk
-	$(PYTHON) layout/gm_core.py --output $@
-
-$(DIVIDER_GDS): layout/feedback_divider.py layout/drawing.py make/layout.mk
-	$(PYTHON) layout/feedback_divider.py --output $@
+$(LAYOUT_BUILD)/%.gds: layout/%.py layout/drawing.py make/layout.mk
+	$(PYTHON) layout/$*.py --output $@
 
 # The pictures are committed, so this is run by hand after a change.
-layout-plot: $(LAYOUT_GDS) $(DIVIDER_GDS)
-	$(PYTHON) doc/plots/layout_picture.py $(LAYOUT_GDS) --output doc/plots/gm_core_layout.png --size 900 1200
-	$(PYTHON) doc/plots/layout_picture.py $(DIVIDER_GDS) --output doc/plots/feedback_divider_layout.png --size 900 1000
+layout-plot: $(LAYOUT_GDS)
+	$(foreach block,$(LAYOUT_BLOCKS),$(PYTHON) doc/plots/layout_picture.py $(LAYOUT_BUILD)/$(block).gds \
+	    --output doc/plots/$(block)_layout.png --size $(or $(PICTURE_$(block)),900 900) && ) true

@@ -26,6 +26,6 @@ XDIV  outp outn fbp fbn cm h hb l lb vdd vss
 +     feedback_divider
 
 * estimated wiring between blocks, from benches/wire_loads.spice
-XWIRE fbp fbn cm vss
+XWIRE fbp fbn cm cm cmc fold_p fold_n xp_p xp_n outp outn vss
 +     wire_loads
 .ends cfia

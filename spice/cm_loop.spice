@@ -28,8 +28,4 @@ XMCT   tail  nbias vss   vss  sg13_hv_nmos w=32u l=16u     ; 12 uA tail, 6x the 
 * ---------------------------------------------------------------------------
 XMCD   cmc   cmc   vdd   vdd  sg13_hv_pmos w=4u  l=4u      ; 2 uA, the controlled sources are 1.5x
 XMCK   cmc   on    vdd   vdd  sg13_hv_pmos w=1u  l=0.45u   ; power-down clamp
-
-* estimated wire loads
-Cwire_cmc  cmc  vss 50f
-Cwire_cm   cm   vss 20f
 .ends cm_loop

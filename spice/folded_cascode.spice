@@ -52,12 +52,6 @@ XSP4  s_n  ps_p  p1b p1 vdd vss folded_cascode_switch
 * ---------------------------------------------------------------------------
 XMD1  xp_p  vbp_casc ps_p vdd sg13_hv_pmos w=40u l=2u   ; 10 uA, L for the 110 dB open-loop gain
 XMD2  xp_n  vbp_casc ps_n vdd sg13_hv_pmos w=40u l=2u
-
-* estimated wire loads
-Cwire_fp  fold_p vss 30f
-Cwire_fn  fold_n vss 30f
-Cwire_xp  xp_p   vss 20f
-Cwire_xn  xp_n   vss 20f
 .ends folded_cascode
 
 * ---------------------------------------------------------------------------

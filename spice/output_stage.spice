@@ -55,8 +55,4 @@ XMKN2  xn_n  onb  vss  vss  sg13_hv_nmos w=1u l=0.45u
 * output gates. Minimum devices, because each only has to win over leakage.
 XMKRP  vbp_ab  on   vdd  vdd  sg13_hv_pmos w=1u l=0.45u
 XMKRN  vbn_ab  onb  vss  vss  sg13_hv_nmos w=1u l=0.45u
-
-* estimated wire loads
-Cwire_op  outp  vss 100f
-Cwire_on  outn  vss 100f
 .ends output_stage
