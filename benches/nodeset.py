@@ -161,6 +161,10 @@ def models():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 
 
+# The settling runs are transients alone, so they use KLU. With the default
+# solver the operating point of the lumped divider at fs, 3.0 V, -20 C went
+# through gmin stepping on singular matrices and did not end.
+#
 # A run starts from the operating point at zero analog supply. Where that
 # fails, as at fs, 3.0 V, -20 C, it is repeated from zero without one. The
 # first way is kept where it works, because the guesses of the clock_driver's
@@ -185,6 +189,7 @@ def deck(corner, setting, raw, netlists, from_zero=False):
         f".include {ROOT / 'benches' / 'fixture.spice'}",
         f".include {ROOT / 'benches' / 'wire_loads.spice'}",
         f".include {ROOT / 'benches' / 'settle_cfia.spice'}",
+        ".options klu",
         ".control",
         f"tran {STEP} {STOP}{' uic' if from_zero else ''}",
         "set filetype=binary",
