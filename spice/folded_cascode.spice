@@ -11,8 +11,8 @@
 * ---------------------------------------------------------------------------
 * Sinks
 * ---------------------------------------------------------------------------
-XMS1  fold_p nbias vss vss sg13_hv_nmos w=80u l=16u ng=8   ; 30 uA at gm/ID 5, 1280 um2 for 0.15 % match
-XMS2  fold_n nbias vss vss sg13_hv_nmos w=80u l=16u ng=8
+XMS1  fold_p nbias vss vss sg13_hv_nmos w=105u l=21u ng=8   ; 30 uA at gm/ID 5, 2205 um2 for 0.69 mV (3 sigma) at the input
+XMS2  fold_n nbias vss vss sg13_hv_nmos w=105u l=21u ng=8
 
 * ---------------------------------------------------------------------------
 * Sink-side chopper
