@@ -11,7 +11,7 @@
 * ---------------------------------------------------------------------------
 * Sinks
 * ---------------------------------------------------------------------------
-XMS1  fold_p nbias vss vss sg13_hv_nmos w=105u l=21u ng=8   ; 30 uA at gm/ID 5, 2205 um2 for 0.69 mV (3 sigma) at the input
+XMS1  fold_p nbias vss vss sg13_hv_nmos w=105u l=21u ng=8   ; 30 uA at gm/ID 5, 2205 um2 for 0.66 mV (3 sigma) at the input
 XMS2  fold_n nbias vss vss sg13_hv_nmos w=105u l=21u ng=8
 
 * ---------------------------------------------------------------------------
