@@ -12,23 +12,23 @@ from drawing import RING, WELL, Drawing, Resistor, Unit, db, snap, write
 # Each class-AB reference is drawn as two equal halves, one in each half of
 # the block, so that its centroid sits on the centre line. LVS merges them.
 PMOS_ROW = [
-    # name           W          L        ng   source     drain      gate
-    ("reference_clamp_p", "0.5u",  "0.45u", 1, "vdd",    "vbp_ab",  "on"),
-    ("reference_p2",      "8u",    "2u",    1, "rp1",    "vbp_ab",  "vbp_ab"),
-    ("reference_p1",      "8u",    "2u",    1, "vdd",    "rp1",     "rp1"),
-    ("reference_ns",      "5u",    "4u",    1, "vdd",    "vbn_ab",  "vbp_tail"),
-    ("clamp_p",           "1u",    "0.45u", 1, "vdd",    "xp",      "on"),
-    ("floating_p",        "16u",   "2u",    2, "xp",     "xn",      "vbp_ab"),
-    ("output_p",          "112u",  "2u",    8, "vdd",    "out",     "xp"),
+    # name                W         L        ng  source  drain     gate
+    ("reference_clamp_p", "0.5u",   "0.45u", 1,  "vdd",  "vbp_ab", "on"),
+    ("reference_p2",      "8u",     "2u",    1,  "rp1",  "vbp_ab", "vbp_ab"),
+    ("reference_p1",      "8u",     "2u",    1,  "vdd",  "rp1",    "rp1"),
+    ("reference_ns",      "5u",     "4u",    1,  "vdd",  "vbn_ab", "vbp_tail"),
+    ("clamp_p",           "1u",     "0.45u", 1,  "vdd",  "xp",     "on"),
+    ("floating_p",        "16u",    "2u",    2,  "xp",   "xn",     "vbp_ab"),
+    ("output_p",          "112u",   "2u",    8,  "vdd",  "out",    "xp"),
 ]
 NMOS_ROW = [
-    ("reference_clamp_n", "0.5u",  "0.45u", 1, "vss",    "vbn_ab",  "onb"),
-    ("reference_n1",      "4u",    "2u",    1, "vss",    "rn1",     "rn1"),
-    ("reference_n2",      "4u",    "2u",    1, "rn1",    "vbn_ab",  "vbn_ab"),
-    ("reference_ps",      "6.665u", "16u",  1, "vss",    "vbp_ab",  "nbias"),
-    ("clamp_n",           "1u",    "0.45u", 1, "vss",    "xn",      "onb"),
-    ("floating_n",        "8u",    "2u",    1, "xn",     "xp",      "vbn_ab"),
-    ("output_n",          "56u",   "2u",    4, "vss",    "out",     "xn"),
+    ("reference_clamp_n", "0.5u",   "0.45u", 1,  "vss",  "vbn_ab", "onb"),
+    ("reference_n1",      "4u",     "2u",    1,  "vss",  "rn1",    "rn1"),
+    ("reference_n2",      "4u",     "2u",    1,  "rn1",  "vbn_ab", "vbn_ab"),
+    ("reference_ps",      "6.665u", "16u",   1,  "vss",  "vbp_ab", "nbias"),
+    ("clamp_n",           "1u",     "0.45u", 1,  "vss",  "xn",     "onb"),
+    ("floating_n",        "8u",     "2u",    1,  "xn",   "xp",     "vbn_ab"),
+    ("output_n",          "56u",    "2u",    4,  "vss",  "out",    "xn"),
 ]
 
 RESISTOR = dict(w="2u", l="20u")
@@ -41,14 +41,15 @@ CENTRE_GAP = 1.00     # diffusion gap across the centre line
 GAP        = 1.20     # diffusion gap between units of a row
 TRACK_STEP = 1.00     # bus pitch in the fields
 GATE_DROP  = 0.65     # gate strap to its via stack
+GATE_ROOM  = 2.00     # strip pitch under which a gate is tapped beside its unit
 
 PMOS_BOTTOM = 0.0     # PMOS diffusion bottoms, gates below
 NMOS_TOP    = -21.0   # NMOS diffusion tops, gates above
 VDD_Y       = -2.0    # N-well ring's lower side
 VSS_Y       = -19.0   # substrate ring's upper side
 
-# Bus fields between the rows, top to bottom. Nets marked shared cross the
-# centre line and join the other half; linked nets also reach the columns.
+# Bus fields between the rows, top to bottom. Shared nets cross the centre
+# line to the other half, and linked nets run down columns beside the rows.
 PMOS_FIELD = ["out", "xp", "xn", "vbp_ab", "rp1", "vbn_ab", "on", "vbp_tail"]
 NMOS_FIELD = ["nbias", "onb", "rn1", "vbn_ab", "vbp_ab", "xn", "xp", "out"]
 SHARED     = {"vdd", "vss", "vbp_ab", "vbn_ab", "rp1", "rn1", "on", "onb", "vbp_tail", "nbias"}
@@ -91,7 +92,7 @@ def place_row(drawing, cell, row, device, gate_below):
         stack_y = pad + below * GATE_DROP
         finger = (ng - 1) // 2
         gate_x = (strips[finger] + strips[finger + 1]) / 2
-        if strips[finger + 1] - strips[finger] < 2.0:
+        if strips[finger + 1] - strips[finger] < GATE_ROOM:
             gate_x = x - GAP / 2
             drawing.box(cell, "m1", gate_x - 0.15, pad - 0.13, x + unit.gate_x, pad + 0.13)
         drawing.box(cell, "m1", gate_x - 0.15, min(pad, stack_y), gate_x + 0.15, max(pad, stack_y))
