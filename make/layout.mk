@@ -9,6 +9,7 @@ LAYOUT_GDS     := $(LAYOUT_BLOCKS:%=$(LAYOUT_BUILD)/%.gds)
 # Picture sizes in pixels, width and height
 PICTURE_gm_core          := 900 1200
 PICTURE_feedback_divider := 900 1000
+PICTURE_cm_loop          := 500 1100
 
 .PHONY: layout layout-plot
 

@@ -12,16 +12,16 @@
 * ---------------------------------------------------------------------------
 * VDD/2 reference
 * ---------------------------------------------------------------------------
-XMREF  rtop  onb   vdd   vdd  sg13_hv_pmos w=2u l=0.45u    ; cuts the divider when off
-XRREF1 rtop  ref   vss   rhigh w=1u l=240u                 ; 330 kOhm, 5 uA at 3.3 V in both
-XRREF2 ref   vss   vss   rhigh w=1u l=240u
+XMREF  rtop  onb   vdd   vdd  sg13_hv_pmos w=8u l=0.45u    ; cuts the divider when off, 3 mV drop
+XRREF1 rtop  ref   vss   rhigh w=2u l=480u                 ; 330 kOhm, 5 uA at 3.3 V in both, 2u for matching
+XRREF2 ref   vss   vss   rhigh w=2u l=480u
 
 * ---------------------------------------------------------------------------
 * Sense pair
 * ---------------------------------------------------------------------------
-XMCS   cmc   cm    tail  vss  sg13_hv_nmos w=2u  l=8u      ; sense side, 2 uA at balance, gm/ID near 5
-XMCR   vdd   ref   tail  vss  sg13_hv_nmos w=10u l=8u      ; reference side, 10 uA at balance
-XMCT   tail  nbias vss   vss  sg13_hv_nmos w=32u l=16u     ; 12 uA tail, 6x the bias diode
+XMCS   cmc   cm    tail  vss  sg13_hv_nmos w=4u  l=16u     ; sense side, 2 uA at balance, gm/ID near 5
+XMCR   vdd   ref   tail  vss  sg13_hv_nmos w=20u l=16u     ; reference side, 10 uA at balance
+XMCT   tail  nbias vss   vss  sg13_hv_nmos w=32u l=16u ng=6 ; 12 uA tail, six fingers of the bias diode
 
 * ---------------------------------------------------------------------------
 * Source control diode
