@@ -12,25 +12,25 @@ from drawing import RING, WELL, Drawing, Resistor, Unit, db, snap, write
 # Bottom to top. The sense device is two units and the reference ten, all
 # of one size, so both centroids sit at the middle of the column.
 COLUMN = ["dummy"] + ["reference"] * 5 + ["sense"] * 2 + ["reference"] * 5 + ["dummy"]
-COLUMN_PITCH = 4.0
+COLUMN_PITCH = 3.5
 
-PAIR_UNIT = dict(device="nmosHV", w="2u", l="16u", ng=1)
+PAIR_UNIT = dict(device="nmosHV", w="1.4u", l="11.2u", ng=1)
 
 # The tail is six units of the IBIAS diode's width, so that it mirrors the
 # diode at 6x without the narrow-width error of wider fingers.
 TAIL_UNIT  = dict(device="nmosHV", w="5.33u", l="16u", ng=1)
 TAIL_UNITS = 6
-TAIL_PITCH = 7.5
-TAIL_X     = 21.5
+TAIL_PITCH = 7.0
+TAIL_X     = 16.7
 
 # Column tracks: tail and gate lines in Metal2 over the units, drain lines
 # in Metal3 beside them
 TAIL_X_LINE = 0.15
-REF_X       = 6.0
-CM_X        = 10.7
-CMC_X       = 18.2
-VDD_X       = 19.6
-STRIP_Y     = 1.0     # via height on a unit's source and drain strips
+CM_X        = 2.8
+REF_X       = 5.8
+CMC_X       = 13.4
+VDD_X       = 14.8
+STRIP_Y     = 0.7     # via height on a unit's source and drain strips
 TAIL_Y      = 1.0     # tail drains to the tail line
 NBIAS_X     = 8.0     # nbias line over the tail units, from their left end
 
@@ -49,8 +49,8 @@ PMOS_TRACKS = {"vdd": 0.5, "cmc": 2.5, "rtop": 4.0, "onb": 9.5, "on": 10.5}
 # ---------------------------------------------------------------------------
 # XRREF1 (upper) and XRREF2 (lower) are each eight series units in an
 # ABBA row, with a dummy at each end.
-RESISTOR_UNIT  = dict(w="2u", l="60u")
-RESISTOR_PITCH = 3.0
+RESISTOR_UNIT  = dict(w="3u", l="90u")
+RESISTOR_PITCH = 4.0
 UPPER = (0, 3, 4, 7, 8, 11, 12, 15)
 LOWER = (1, 2, 5, 6, 9, 10, 13, 14)
 SLOTS = 16
@@ -179,13 +179,13 @@ def build():
     drawing.vwire(top, nbias_x, tail_ys[0] + tail.pad_y, tail_ys[-1] + tail.pad_y, layer="m2")
 
     # ring on vss round both columns
-    column_top = heights[-1] + unit.pad_y + 0.25
+    column_top = max(heights[-1] + unit.pad_y, tail_ys[-1] + tail.pad_y) + 0.25
     n_inner = (-1.2, -1.2, snap(TAIL_X + tail.width + 1.2), snap(column_top + 1.2))
     n_ring = drawing.ring(top, *n_inner, p_type=True)
     for y in tail_ys:
         drawing.box(top, "m1", tail_source - 0.08, y + 0.5, n_ring["right"], y + tail.height - 0.5)
     for y in (heights[0], heights[-1]):
-        drawing.box(top, "m1", n_ring["left"], y + 0.6, source_x + 0.08, y + 1.4)
+        drawing.box(top, "m1", n_ring["left"], y + 0.2, source_x + 0.08, y + 0.8)
 
     # -----------------------------------------------------------------------
     # PMOS row: reference switch, control diode, clamp
@@ -257,7 +257,7 @@ def build():
     string(drawing, top, row, UPPER)
     string(drawing, top, row, LOWER)
 
-    r_inner = (-1.5, r_inner_bottom, snap((SLOTS + 1) * RESISTOR_PITCH + 2.0 + 1.5),
+    r_inner = (-1.5, r_inner_bottom, snap(row.origin(SLOTS + 1).x + resistor.body.width() + 1.5),
                snap(row.head(0, "top").top + FEED_EXTENSION + 1.0))
     r_ring = drawing.ring(top, *r_inner, p_type=True)
 

@@ -13,14 +13,14 @@
 * VDD/2 reference
 * ---------------------------------------------------------------------------
 XMREF  rtop  onb   vdd   vdd  sg13_hv_pmos w=8u l=0.45u    ; cuts the divider when off, 3 mV drop
-XRREF1 rtop  ref   vss   rhigh w=2u l=480u                 ; 330 kOhm, 5 uA at 3.3 V in both, 2u for matching
-XRREF2 ref   vss   vss   rhigh w=2u l=480u
+XRREF1 rtop  ref   vss   rhigh w=3u l=720u                 ; 330 kOhm, 5 uA at 3.3 V in both, 3u for matching
+XRREF2 ref   vss   vss   rhigh w=3u l=720u
 
 * ---------------------------------------------------------------------------
 * Sense pair
 * ---------------------------------------------------------------------------
-XMCS   cmc   cm    tail  vss  sg13_hv_nmos w=4u  l=16u     ; sense side, 2 uA at balance, gm/ID near 5
-XMCR   vdd   ref   tail  vss  sg13_hv_nmos w=20u l=16u     ; reference side, 10 uA at balance
+XMCS   cmc   cm    tail  vss  sg13_hv_nmos w=2.8u l=11.2u   ; sense side, 2 uA at balance, gm/ID near 5
+XMCR   vdd   ref   tail  vss  sg13_hv_nmos w=14u l=11.2u    ; reference side, 10 uA at balance
 XMCT   tail  nbias vss   vss  sg13_hv_nmos w=32u l=16u ng=6 ; 12 uA tail, six fingers of the bias diode
 
 * ---------------------------------------------------------------------------
