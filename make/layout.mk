@@ -11,6 +11,7 @@ PICTURE_gm_core          := 900 1200
 PICTURE_feedback_divider := 900 1000
 PICTURE_folded_cascode   := 900 1020
 PICTURE_output_stage     := 1000 720
+PICTURE_cm_loop          := 500 1100
 
 .PHONY: layout layout-plot
 
