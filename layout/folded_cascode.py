@@ -143,15 +143,15 @@ def build():
     def unit(name, device, w, l, dummy=False, gate_below=False):
         return Unit(drawing, f"folded_cascode_{name}", device, w, l, 1, dummy=dummy, gate_below=gate_below)
 
-    sinks       = [unit(f"sink_{n}", "nmosHV", "26.25u", "21u") for n in (1, 2)]
+    sinks       = [unit(f"sink_{n}", "nmosHV", "25.2u", "21u") for n in (1, 2)]
     ncascodes   = [unit(f"ncascode_{n}", "nmosHV", "20u", "2u") for n in (1, 2)]
     pcascodes   = [unit(f"pcascode_{n}", "pmosHV", "20u", "2u") for n in (1, 2)]
-    fixed       = [unit(f"fixed_{n}", "pmosHV", "8u", "8u") for n in (1, 2)]
+    fixed       = [unit(f"fixed_{n}", "pmosHV", "7.5u", "8u") for n in (1, 2)]
     controlled  = [unit(f"controlled_{n}", "pmosHV", "3u", "4u") for n in (1, 2)]
-    sink_dummy       = unit("dummy_sink", "nmosHV", "26.25u", "21u", dummy=True)
+    sink_dummy       = unit("dummy_sink", "nmosHV", "25.2u", "21u", dummy=True)
     ncascode_dummy   = unit("dummy_ncascode", "nmosHV", "20u", "2u", dummy=True)
     pcascode_dummy   = unit("dummy_pcascode", "pmosHV", "20u", "2u", dummy=True)
-    fixed_dummy      = unit("dummy_fixed", "pmosHV", "8u", "8u", dummy=True)
+    fixed_dummy      = unit("dummy_fixed", "pmosHV", "7.5u", "8u", dummy=True)
     controlled_dummy = unit("dummy_controlled", "pmosHV", "3u", "4u", dummy=True)
 
     switch_units = {}

@@ -21,7 +21,7 @@ XMN1   vbp_tail  nbias  vss  vss  sg13_hv_nmos w=5.33u l=16u    ; 2 uA into the 
 XMP1   vbp_tail  vbp_tail vdd vdd sg13_hv_pmos w=4u    l=4u     ; tail diode, tails are 10x (20 uA)
 
 XMN2   vbp_src   nbias  vss  vss  sg13_hv_nmos w=5.33u l=16u    ; 2 uA into the source diode
-XMP2   vbp_src   vbp_src vdd vdd  sg13_hv_pmos w=4u    l=8u     ; fixed cascode sources are 4x (8 uA)
+XMP2   vbp_src   vbp_src vdd vdd  sg13_hv_pmos w=4u    l=8u     ; fixed cascode sources are 3.75x (7.5 uA)
 
 XMN3   vbp_casc  nbias  vss  vss  sg13_hv_nmos w=5.33u l=16u    ; 2 uA into the cascode-gate diode
 XMP3   vbp_casc  vbp_casc vdd vdd sg13_hv_pmos w=1u    l=5u     ; VDD-1.5 V, sources keep 0.45 V, cascodes 0.22 V at fast

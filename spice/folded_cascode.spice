@@ -11,8 +11,12 @@
 * ---------------------------------------------------------------------------
 * Sinks
 * ---------------------------------------------------------------------------
-XMS1  fold_p nbias vss vss sg13_hv_nmos w=105u l=21u ng=8   ; 30 uA at gm/ID 5, 2205 um2 for 0.66 mV (3 sigma) at the input
-XMS2  fold_n nbias vss vss sg13_hv_nmos w=105u l=21u ng=8
+* Each sink is drawn as four 25.2 um fingers. Against the 5.33 um bias diode
+* the wider fingers carry 4 % more current for their W/L, so W is 100.8 um
+* and not 15 times 7 um. A sink error lands on the common-mode loop, which
+* moves the output common mode by about 40 mV for each microampere.
+XMS1  fold_p nbias vss vss sg13_hv_nmos w=100.8u l=21u ng=4  ; 30 uA at gm/ID 5, 2117 um2 for 0.67 mV (3 sigma) at the input
+XMS2  fold_n nbias vss vss sg13_hv_nmos w=100.8u l=21u ng=4
 
 * ---------------------------------------------------------------------------
 * Sink-side chopper
@@ -34,8 +38,14 @@ XMC2  xn_n  vbn_casc ns_n vss sg13_hv_nmos w=40u l=2u
 * ---------------------------------------------------------------------------
 * Sources, fixed and common-mode controlled
 * ---------------------------------------------------------------------------
-XMF1  s_p  vbp_src vdd vdd sg13_hv_pmos w=16u l=8u   ; 8 uA fixed, 4x the bias diode
-XMF2  s_n  vbp_src vdd vdd sg13_hv_pmos w=16u l=8u
+* The fixed sources and the controlled sources at their 3 uA balance feed
+* the 10.4 to 10.6 uA that each cascode branch carries once the sinks, the
+* drawn pair tails and the fixed sources are taken with their narrow-width
+* errors. cm_loop corrects an excess with only 5 to 7 uA per volt on each
+* side, so W centres the output common mode over the corners, and leans
+* towards the slow corner, where the swing is least.
+XMF1  s_p  vbp_src vdd vdd sg13_hv_pmos w=15u l=8u    ; 7.5 uA fixed, 3.75x the bias diode
+XMF2  s_n  vbp_src vdd vdd sg13_hv_pmos w=15u l=8u
 XMV1  s_p  cmc     vdd vdd sg13_hv_pmos w=6u  l=4u   ; 3 uA nominal, up to 18 uA with the whole cm_loop tail
 XMV2  s_n  cmc     vdd vdd sg13_hv_pmos w=6u  l=4u
 
