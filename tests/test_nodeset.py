@@ -185,7 +185,9 @@ def test_drawn_block_is_read_from_its_extracted_netlist():
 
     assert netlists["gm_core"] == EXTRACTED / "gm_core.spice"
     assert netlists["feedback_divider"] == EXTRACTED / "feedback_divider_lumped.spice"
-    assert netlists["output_stage"] == ROOT / "spice" / "output_stage.spice"
+    for block in ("output_stage", "folded_cascode", "cm_loop"):
+        assert netlists[block] == EXTRACTED / f"{block}.spice"
+    assert netlists["bias"] == ROOT / "spice" / "bias.spice"
     assert "gm_core_switch" not in subcircuits_of([netlists["gm_core"]])
 
 
