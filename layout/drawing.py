@@ -1,8 +1,11 @@
 # ---------------------------------------------------------------------------
 # drawing.py    Shapes, vias, tap rings and pins of the layouts
 # ---------------------------------------------------------------------------
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -13,6 +16,14 @@ if not os.environ.get("PDK_ROOT"):
 sys.modules.setdefault("pya", db)
 KIT_PYTHON = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
 sys.path += [str(KIT_PYTHON), str(KIT_PYTHON / "pycell4klayout-api" / "source" / "python")]
+
+# The kit's PCell library writes its preprocessed modules into the temporary
+# folder under fixed names, so two drawings at once, such as the layouts of
+# two planted faults, would read each other's half-written files. Each
+# drawing gets a folder of its own.
+PCELL_FOLDER = tempfile.mkdtemp(prefix="pcells.")
+atexit.register(shutil.rmtree, PCELL_FOLDER, ignore_errors=True)
+tempfile.tempdir = PCELL_FOLDER
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 # ---------------------------------------------------------------------------
