@@ -1462,3 +1462,224 @@ nominal gain times that input against the same 0.25 V. With the check so
 corrected and the switches of item 33 in place, ``signoff sim
 signoff/bolmira.toml model --corner tt --samples 0`` read gain errors of
 -0.00699 % and -0.00101 % and an agreement of 0.00048 %, as before both.
+
+35. Loads of the nets between blocks in one bench-side file
+-----------------------------------------------------------
+
+The output stage, the folded cascode and cm_loop held estimated loads on
+nets that join them to other blocks: 100 fF on each output, 30 fF on each
+folding node, 20 fF on xp_p and xp_n, 50 fF on cmc and 20 fF on the sense
+gate of cm_loop. A drawn block cannot keep an ideal capacitor, because LVS
+fails on it, so these loads moved into benches/wire_loads.spice, whose ports
+grew from fbp, fbn and cm to every net that holds a load. cm and the sense
+gate of cm_loop are one net in cfia and two in the stability and model
+decks, which break the loop between them, so the file has a port for each
+and keeps each load on the side where the block schematic had it. The bias
+lines keep their loads in spice/bias.spice until bias is drawn.
+
+tests/test_wire_loads.py reads spice/cfia.spice, the seven block schematics
+and the bench-side file, and checks that no drawn block holds an ideal
+capacitor, that the load on every net of cfia is the one the locked rows
+were judged with, and that benches/stability.sp and benches/model.sp have
+the block instances and the wire-load instance of cfia, net for net, once
+their broken nets are named as in cfia. The stability bench gave the same
+margins before and after the move to the fourth decimal at tt (84.2667°,
+61.5633° and 58.6169°, ``signoff sim signoff/bolmira.toml stability
+--corner tt --samples 0`` on 0d26693 and on the move).
+
+36. Output stage drawn
+----------------------
+
+layout/output_stage.py draws the outp half once and places it a second time
+mirrored about the vertical centre line, so the two halves have the same
+devices, Miller capacitors, nulling resistors and wires. Each class-AB
+reference and each reference clamp is drawn as two equal halves, one on
+each side of the line, so its centroid lies on it, and LVS merges the halves.
+The PMOS row sits in one N-well with a tap ring at VDD and the NMOS row in a
+substrate ring at VSS. Below the rows each half holds its two 18.3 um
+cap_cmim capacitors and its two rppd nulling resistors.
+tests/test_output_stage_layout.py checks the mirror image of every unit
+within 0.005 um and the references on the centre line.
+
+signoff/output_stage.toml judges the quiescent current of the outp branch
+on a DC deck (benches/output_stage_quiescent.sp) that feeds the bias diodes
+and the X-node currents of the amplifier, holds each output at VDD/2 by an
+ideal loop, and reads the step of the VDD current when the outp half is
+turned off. The lower limit comes from the output pole, which must stay
+above 2.5 times the 800 kHz range L crossover with 3 pF of ADC load and
+1 pF of wiring. That needs 50.3 uS from both output devices together, which
+the gm/ID tables of the hv devices at L = 2 um give at 1.27 uA at the fast
+corner. The upper limit comes from the swing. At 3.0 V the output PMOS must
+stay saturated with 0.65 V across it while it carries the quiescent current
+and the divider's 7.5 uA, and 2/(gm/ID) reaches 0.65 V at 353 uA in the
+slow tables. The row is therefore 1.3 uA to 345 uA. Both ends are far from
+the 35 uA of the design, so the row guards against a stage that has lost its
+bias or its class-AB loop, and the supply current row of the amplifier
+remains the one that the planted reference fault fails.
+
+The planted fault now draws both halves of XMRP1 at 0.8 um in the layout
+script and XMRP1 at 1.6 um in the schematic, so LVS still matches, and its
+build step draws the layout again. Applied to a copy with the output stage
+extracted, it raised the supply current at tt to 581.6 uA (``signoff sim
+signoff/bolmira.toml supply --corner tt --samples 0``), and the block's own
+row to 245 uA to 262 uA, inside its range.
+
+37. Folded cascode drawn, its sinks grown
+-----------------------------------------
+
+The sinks set the chopper ripple through their offset referred to the
+input, 0.87 mV at 3σ as first sized (80 um by 16 um), the budget itself.
+They first grew to 105 um by 21 um, the same W/L and current, in eight
+fingers. layout/folded_cascode.py draws each sink as four units of one
+finger in two rows, A B B A over B A A B, so the centroids coincide in both
+directions. The NMOS and PMOS cascodes, the fixed sources and the
+controlled sources are each one A B B A row with dummies, and the eight
+transmission gates of the two output choppers sit in one NMOS row and one
+PMOS row, the right half the mirror image of the left. Tap bars cross the
+rings between the tall rows for the latch-up rule of 20 um to a tap.
+tests/test_folded_cascode_layout.py checks the centroid of every matched
+pair within 0.005 um and the mirror image of the chopper switches.
+
+The drawn sink fingers are 26.25 um wide, against the 5.33 um bias diode,
+and a wide finger carries more current for its W/L. A DC deck of the
+diode and one sink at 0.4 V of drain voltage read 31.26 uA at tt,
+31.31 uA at slow and 31.18 uA at fast for 15 times the 2 uA of the diode
+(ngspice on the kit's models at each corner's process and temperature).
+With fingers of 25.2 um it read 29.99 uA, 30.04 uA and 29.91 uA, so the
+sinks are 100.8 um by 21 um in four fingers, 2,117 um², and the schematic
+carries ng=4 so that it simulates the drawn finger.
+
+signoff/folded_cascode.toml judges the sink offset referred to the input
+on a DC deck (benches/folded_cascode_offset.sp). It holds the folding nodes
+by a replica of the NMOS cascode at its branch current, within 22 mV of the
+amplifier's own level, holds the X nodes by replicas of the output devices,
+and reads the current difference into the folding nodes in both chopper
+states. Their mean is the sink difference, which the deck divides by the
+gm of one pair device at the same corner (146.9 uS to 150.8 uS). The row
+reads -0.581 mV to +0.602 mV at tt, -0.554 mV to +0.576 mV at slow and
+-0.605 mV to +0.623 mV at fast, against ±0.87 mV, at least 28 % to spare
+(``signoff run signoff/folded_cascode.toml``, 30 samples a corner).
+Without mismatch the deck reads below 1e-11 mV at every corner.
+
+The larger drain capacitance of the sinks on the folding nodes cost at most
+0.23° of the range L margin and moved noise at tt from 31.91 nV/√Hz to
+31.74 nV/√Hz (``signoff sim`` of stability and noise with the folded
+cascode as a schematic, before and after the growth).
+
+38. cm_loop drawn
+-----------------
+
+The limit of the block's row comes from the output swing. At 3.0 V the
+output stage is linear from 0.65 V to 2.35 V, 0.85 V on each side of the
+1.5 V common mode. Each output swings 0.75 V at full scale and carries half
+of the 170 mV chopper ripple of range H, so 15 mV is left for the error of
+the common mode, and the row is ±15 mV, to be met within 12 mV.
+
+benches/cm_loop_error.sp loads cmc with a copy of the two controlled sources
+of the folded cascode, whose joined drains an ideal sink of their balance
+current (6 uA times bias_scale) loads, and closes the loop to cm by a
+current-controlled source bounded by tanh, which converged in every sample.
+With the first sizes the worst 3σ bound was 15.89 mV at fast. Growing one
+device at a time to four times its area showed that the reference resistors
+took the largest share (3.5 mV of σ at tt), then the sense and reference
+devices (1.6 mV) and the control diode (1.3 mV). XMREF dropped 12 mV to
+17 mV and lowered the VDD/2 reference by half of that. The reference
+resistors are now 3 um by 720 um (330 kOhm each, drawn as eight series rhigh
+units of 3u/90u in one A B B A row with dummies), XMREF 8 um by 0.45 um,
+and the sense and reference devices twice their first area, 2.8u/11.2u and
+14u/11.2u, as two and ten units of 1.4u/11.2u in one column with the sense
+units in the middle. The tail, which carried 12.38 uA in two 16 um fingers
+against the 12 uA of six times the bias diode, is six units of the diode's
+5.33 um width.
+
+``signoff run signoff/cm_loop.toml`` reads -7.15 mV to +9.75 mV at tt,
+-5.73 mV to +11.00 mV at slow and -8.88 mV to +8.28 mV at fast over 30
+samples, against ±15 mV. The bench holds the drains of the controlled
+sources at VDD/2. Held at VDD - 0.45 V, where the folded cascode holds them,
+the worst bound is 12.15 mV at slow, because XMV1 and XMV2 then run at
+0.45 V against the 0.9 V of the control diode.
+
+39. Output common mode and the common-mode margin
+--------------------------------------------------
+
+Once the output stage, the folded cascode and cm_loop were simulated from
+their layouts, the stability bench at fast stopped printing margins:
+the common mode of its operating point was 58.5 mV below VDD/2, and the
+bench reads a loop gain only within 50 mV. The operating points of that
+bench, with one change at a time, showed the cause. cm_loop corrects an
+excess of source current with only 5 to 7 uA per volt on each side, so a
+current error of 1 uA in a folded-cascode branch moves the output common
+mode by 140 mV to 180 mV. The first sink fingers carried 4 % too much
+(item 37), the controlled sources' balance of 3 uA was never the current
+that the branch needs, and the drawn pair tails of gm_core carry less than
+ten times their bias diode. The fixed sources of 8 uA and the controlled
+sources at 3 uA fed 11 uA, where each cascode branch carries 10.4 uA at
+fast and 10.6 uA at slow.
+
+The sinks were sized for their drawn fingers (item 37), and the fixed
+sources were set to 7.5 uA (15 um by 8 um, two 7.5 um units). The table
+gives the common mode of the operating point against VDD/2 and the
+common-mode margin at fast for the steps, from the stability bench with
+the operating point printed (``signoff sim signoff/bolmira.toml stability
+--corner fast --samples 0`` on copies of the tree).
+
+=================================================  =================================  ===========  =========
+Sizes                                              Extracted                          Common mode  Margin CM
+=================================================  =================================  ===========  =========
+first sinks and cm_loop (before drawing)           gm_core, divider                   -14.8 mV     54.68°
+sinks 105u, cm_loop grown                          gm_core, divider, output, cascode  -58.5 mV     52.43°
+sinks 100.8u, fixed sources 8 uA, pair halved      gm_core, divider, output, cascode  -82.0 mV     55.75°
+sinks 100.8u, fixed sources 7 uA, pair halved      gm_core, divider, output, cascode  +55.8 mV     56.42°
+sinks 100.8u, fixed sources 7.5 uA, cm_loop grown  five blocks                        -28.1 mV     52.55°
+=================================================  =================================  ===========  =========
+
+The last row is the design. Its common mode is -9.5 mV at tt and +3.4 mV at
+slow, where the swing is least. The common mode of the amplifier is thus
+within 30 mV of VDD/2 at every corner without mismatch, against the 15 mV
+that the swing budget leaves at 3.0 V, which the slow corner meets. Its
+weak correction is the weakness of this loop, and a stronger cm_loop needs
+its own compensation.
+
+The common-mode margin at fast is 52.55°, 2.55° above the limit of 50°,
+where the plan asks for 5°. Three attempts were recorded, each at fast.
+
+1. The sense and reference devices at half their width (1.4u/11.2u and
+   7u/11.2u), for less gm and less drain capacitance on cmc: 55.75° to
+   56.42° in the rows above, and 55.89° with five blocks extracted, but the
+   block's row read 25.09 mV at slow against ±15 mV, and the 0.7 um units
+   broke the Metal1 spacing rule (48 errors).
+2. A lead capacitor of 150 fF and of 400 fF from each output to the centre
+   tap, beside the 4 pF that the divider already holds (item 10), with the
+   output stage and the folded cascode extracted: 53.37° and 54.16°, against
+   52.80° without, with the range L margin 0.2° and 0.5° lower.
+3. The first sense and reference devices at half their W/L, 1u/16u and
+   5u/16u, on the schematics before drawing: 56.15° at fast, but the bench
+   at slow found no operating point with the outputs at VDD/2.
+
+cmc carries the gate capacitance of the control diode and both controlled
+sources, and with the estimated 50 fF on cmc left out the margin rose by
+1.6°, so the pole of cmc is the one to move. A control diode and controlled
+sources of half the length would move it, but would double the mismatch of
+the controlled sources, whose offset rides on the chopper ripple. The
+margin stays on the pending list with its figure.
+
+40. Guesses on every extracted block
+------------------------------------
+
+The settling runs of the guess generator on the divider's lumped extraction
+had stalled at fs, 3.0 V, -20 C (item 26). Run alone, the run with DEM high
+went through gmin stepping on singular matrices at nodes inside the divider
+with ngspice's default solver and had not ended after 10 minutes, while the
+same deck with ``.options klu`` ended in 43 s. The settling runs are
+transients only, so benches/nodeset.py now gives them KLU, while the
+benches that include the guesses keep the default solver for .noise.
+
+``make nodesets NODESET_JOBS=5`` with gm_core, the divider, the output
+stage, the folded cascode and cm_loop extracted settled all 44 runs at the
+eleven corners without a repeat from zero, in 11.5 minutes of wall time and
+52 CPU-minutes. tests/test_nodeset.py passes on the extracted netlists. The
+stability bench on these guesses reads 84.20°, 61.23° and 56.47° at tt,
+84.31°, 61.74° and 59.26° at slow, and 84.09°, 60.73° and 52.55° at fast
+(``signoff sim signoff/bolmira.toml stability --corner C --samples 0``),
+with every operating point at VDD/2 within the bench's 50 mV.
+
