@@ -476,6 +476,93 @@ another 0.007 % (design notes, item 25).
 
    feedback_divider layout.
 
+output_stage is drawn by layout/output_stage.py as one half that is placed
+twice, the second time mirrored about the block's centre line, so both
+outputs have the same devices, Miller capacitors, nulling resistors and
+wires. Each class-AB reference is drawn as two halves, one on each side of
+the line. The table gives the figures of its sign-off (``signoff run
+signoff/output_stage.toml`` in the same CI run), with the quiescent current
+of the outp branch on its extracted netlist over 30 mismatch samples at each
+corner, within the range that the output pole and the swing allow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Area
+     - OUTPUT_AREA µm²
+   * - Extracted wiring capacitance
+     - OUTPUT_WIRING fF
+   * - DRC
+     - no error
+   * - LVS
+     - match
+   * - Quiescent current of an output branch, mean ± 3σ
+     - OUTPUT_QUIESCENT, limit 1.3 µA to 345 µA
+
+.. figure:: plots/output_stage_layout.png
+
+   output_stage layout.
+
+folded_cascode is drawn by layout/folded_cascode.py. The sinks take two
+rows, A B B A over B A A B, and the cascodes, the fixed sources and the
+controlled sources one A B B A row each, all with dummies at the row ends.
+The output choppers of the sink and the source side sit in two rows between
+the NMOS and PMOS devices, the right half the mirror image of the left. The
+table gives the figures of its sign-off (``signoff run
+signoff/folded_cascode.toml`` in the same CI run), with the sink offset
+referred to the input through one pair device over 30 samples at each
+corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Area
+     - CASCODE_AREA µm²
+   * - Extracted wiring capacitance
+     - CASCODE_WIRING fF
+   * - DRC
+     - no error
+   * - LVS
+     - match
+   * - Sink offset at the input, mean ± 3σ
+     - CASCODE_OFFSET, limit ±0.87 mV
+
+.. figure:: plots/folded_cascode_layout.png
+
+   folded_cascode layout.
+
+cm_loop is drawn by layout/cm_loop.py. The sense device and the reference
+device are two and ten units of one size in a column, the sense units in
+the middle and a dummy at each end, and the two 330 kOhm reference
+resistors are eight series rhigh units each in one A B B A row. The table
+gives the figures of its sign-off (``signoff run signoff/cm_loop.toml`` in
+the same CI run), with the error of the common mode that the block sets
+against VDD/2 over 30 samples at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Area
+     - CMLOOP_AREA µm²
+   * - Extracted wiring capacitance
+     - CMLOOP_WIRING fF
+   * - DRC
+     - no error
+   * - LVS
+     - match
+   * - Common-mode error, mean ± 3σ
+     - CMLOOP_ERROR, limit ±15 mV
+
+.. figure:: plots/cm_loop_layout.png
+
+   cm_loop layout.
+
 The sequencer goes through the kit's stock OpenROAD flow on
 ihp-sg13g2 (``make flow``) to a routed block of 57 standard cells on a die of
 141 µm by 147 µm. At its slow and fast Liberty corners with a 5 % derate the

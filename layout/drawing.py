@@ -230,6 +230,65 @@ class Resistor:
         self.body = body.to_dtype(drawing.layout.dbu)
 
 
+# ---------------------------------------------------------------------------
+# Rows of units
+# ---------------------------------------------------------------------------
+ROW_GAP = 1.00   # diffusion gap between units of a row
+
+
+class Row:
+    """Units side by side from x; a mirrored unit is flipped about its own axis."""
+
+    def __init__(self, x, y, units, mirrored=()):
+        y = snap(y)
+        self.places = []
+        for n, unit in enumerate(units):
+            if n in mirrored:
+                trans = db.DTrans(db.DTrans.M90, db.DVector(snap(x + unit.width), y))
+                strips = [snap(x + unit.width - s) for s in unit.strips]
+                gate = snap(x + unit.width - unit.gate_x)
+            else:
+                trans = db.DTrans(db.DVector(snap(x), y))
+                strips = [snap(x + s) for s in unit.strips]
+                gate = snap(x + unit.gate_x)
+            self.places.append({"unit": unit, "trans": trans, "strips": strips, "gate": gate})
+            x += unit.width + ROW_GAP
+        self.y = y
+        self.height = units[0].height
+        self.left = self.places[0]["strips"][0] - 0.15
+        self.right = x - ROW_GAP
+
+    @classmethod
+    def centred(cls, y, units, mirrored=()):
+        """A row centred on x = 0."""
+        width = sum(unit.width for unit in units) + ROW_GAP * (len(units) - 1)
+        return cls(-width / 2, y, units, mirrored)
+
+    def insert(self, cell):
+        for place in self.places:
+            cell.insert(db.DCellInstArray(place["unit"].cell.cell_index(), place["trans"]))
+
+
+def connect(drawing, cell, row, index, terminal, y):
+    """Via from a source or drain strip of a unit to the track at y."""
+    strips = row.places[index]["strips"]
+    for x in (strips[::2] if terminal == "source" else strips[1::2]):
+        drawing.via1(cell, x, row.y + y)
+
+
+def gate_stub(drawing, cell, row, index, y):
+    """Metal1 from a unit's gate strap to the track at y, with its via."""
+    place = row.places[index]
+    x = place["gate"]
+    drawing.box(cell, "m1", x - 0.15, row.y + place["unit"].pad_y, x + 0.15, row.y + y)
+    drawing.via1(cell, x, row.y + y)
+
+
+def tie_dummy(drawing, cell, row, index, y):
+    for x in row.places[index]["strips"]:
+        drawing.via1(cell, x, row.y + y)
+
+
 def write(layout, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(path))

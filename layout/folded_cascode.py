@@ -4,12 +4,11 @@
 import argparse
 from pathlib import Path
 
-from drawing import CONT, RING, WELL, Drawing, Unit, db, snap, spaced, write
+from drawing import CONT, RING, WELL, Drawing, Row, Unit, connect, gate_stub, snap, spaced, tie_dummy, write
 
 # ---------------------------------------------------------------------------
 # Placement
 # ---------------------------------------------------------------------------
-GAP        = 1.00     # diffusion gap between units of a row
 SLOT       = 3.00     # transmission gate pitch
 TRACK_STEP = 1.00     # bus pitch beside the switch rows
 ROW_SPACE  = 3.00     # diffusion of one row to the next, over its gate track
@@ -42,57 +41,8 @@ LEFT_SWITCHES = [
 
 
 # ---------------------------------------------------------------------------
-# Rows of units
+# Tap bars and paired rows
 # ---------------------------------------------------------------------------
-class Row:
-    """Units side by side about the centre line; a mirrored unit is flipped about its own axis."""
-
-    def __init__(self, y, units, mirrored=(), x=None):
-        width = sum(unit.width for unit in units) + GAP * (len(units) - 1)
-        x = -width / 2 if x is None else x
-        y = snap(y)
-        self.places = []
-        for n, unit in enumerate(units):
-            if n in mirrored:
-                trans = db.DTrans(db.DTrans.M90, db.DVector(snap(x + unit.width), y))
-                strips = [snap(x + unit.width - s) for s in unit.strips]
-                gate = snap(x + unit.width - unit.gate_x)
-            else:
-                trans = db.DTrans(db.DVector(snap(x), y))
-                strips = [snap(x + s) for s in unit.strips]
-                gate = snap(x + unit.gate_x)
-            self.places.append({"unit": unit, "trans": trans, "strips": strips, "gate": gate})
-            x += unit.width + GAP
-        self.y = y
-        self.height = units[0].height
-        self.left = self.places[0]["strips"][0] - 0.15
-        self.right = x - GAP
-
-    def insert(self, cell):
-        for place in self.places:
-            cell.insert(db.DCellInstArray(place["unit"].cell.cell_index(), place["trans"]))
-
-
-def connect(drawing, cell, row, index, terminal, y):
-    """Via from a source or drain strip of a unit to the track at y."""
-    strips = row.places[index]["strips"]
-    for x in (strips[::2] if terminal == "source" else strips[1::2]):
-        drawing.via1(cell, x, row.y + y)
-
-
-def gate_stub(drawing, cell, row, index, y):
-    """Metal1 from a unit's gate strap to the track at y, with its via."""
-    place = row.places[index]
-    x = place["gate"]
-    drawing.box(cell, "m1", x - 0.15, row.y + place["unit"].pad_y, x + 0.15, row.y + y)
-    drawing.via1(cell, x, row.y + y)
-
-
-def tie_dummy(drawing, cell, row, index, y):
-    for x in row.places[index]["strips"]:
-        drawing.via1(cell, x, row.y + y)
-
-
 def tap_bar(drawing, cell, x1, x2, y, p_type):
     """Tap diffusion across a ring, from its inner left edge to its inner right edge."""
     drawing.box(cell, "activ", x1, y, x2, y + RING)
@@ -111,7 +61,7 @@ def pair_row(drawing, cell, y, dummy, first, second, tracks, nets, order):
     """
     units = [dummy] + [first if device == 1 else second for device in order] + [dummy]
     mirrored = tuple(n + 1 for n in range(len(order) // 2, len(order)))
-    row = Row(y, units, mirrored)
+    row = Row.centred(y, units, mirrored)
     row.insert(cell)
     for n, device in enumerate(order, start=1):
         connect(drawing, cell, row, n, "source", tracks[nets["supply"]])
@@ -175,7 +125,7 @@ def build():
         bars.append(y + sink_dummy.height + BAR_HEIGHT)
         y += sink_dummy.height + BAR_SPACE
 
-    ncascode_row = Row(y, [ncascode_dummy, ncascodes[0], ncascodes[1], ncascodes[1], ncascodes[0],
+    ncascode_row = Row.centred(y, [ncascode_dummy, ncascodes[0], ncascodes[1], ncascodes[1], ncascodes[0],
                            ncascode_dummy], mirrored=(3, 4))
     ncascode_row.insert(top)
     for n, device in ((1, 0), (2, 1), (3, 1), (4, 0)):
@@ -207,7 +157,7 @@ def build():
         bus[net] = y
         y += TRACK_STEP
 
-    pcascode_row = Row(y + 0.5, [pcascode_dummy, pcascodes[0], pcascodes[1], pcascodes[1], pcascodes[0],
+    pcascode_row = Row.centred(y + 0.5, [pcascode_dummy, pcascodes[0], pcascodes[1], pcascodes[1], pcascodes[0],
                                  pcascode_dummy], mirrored=(3, 4))
     pcascode_row.insert(top)
     for n, device in ((1, 0), (2, 1), (3, 1), (4, 0)):
@@ -258,8 +208,8 @@ def build():
             x = -near - switch_dummy_p.width if side == "left" else near
             mirrored = (0,) if side == "right" else ()
             if dummy:
-                p_row = Row(p_bottom, [switch_dummy_p], mirrored, x=x)
-                n_row = Row(n_bottom, [switch_dummy_n], mirrored, x=x)
+                p_row = Row(x, p_bottom, [switch_dummy_p], mirrored)
+                n_row = Row(x, n_bottom, [switch_dummy_n], mirrored)
                 p_row.insert(top)
                 n_row.insert(top)
                 tie_dummy(drawing, top, p_row, 0, 1.0)
@@ -269,8 +219,8 @@ def build():
             chopper, a, b, on, onb = LEFT_SWITCHES[n]
             if side == "right":
                 a, b = MIRROR[a], MIRROR[b]
-            p_row = Row(p_bottom, [switch_units[(chopper, "p")]], mirrored, x=x)
-            n_row = Row(n_bottom, [switch_units[(chopper, "n")]], mirrored, x=x)
+            p_row = Row(x, p_bottom, [switch_units[(chopper, "p")]], mirrored)
+            n_row = Row(x, n_bottom, [switch_units[(chopper, "n")]], mirrored)
             p_row.insert(top)
             n_row.insert(top)
             for x_terminal, net in zip(p_row.places[0]["strips"], (a, b)):

@@ -4,12 +4,11 @@
 import argparse
 from pathlib import Path
 
-from drawing import RING, WELL, Drawing, Unit, db, snap, write
+from drawing import RING, WELL, Drawing, Row, Unit, connect, db, gate_stub, snap, tie_dummy, write
 
 # ---------------------------------------------------------------------------
 # Placement
 # ---------------------------------------------------------------------------
-GAP        = 1.00     # diffusion gap between units of a row
 PITCH      = 1.20     # column pitch outside the quad
 SLOT       = 3.00     # transmission gate pitch
 TRACK_STEP = 1.00     # bus pitch in the channels
@@ -17,57 +16,6 @@ TRACK_STEP = 1.00     # bus pitch in the channels
 MIRROR = {"taila": "tailb", "fold_p": "fold_n", "ga_p": "gb_p", "ga_n": "gb_n",
           "inp": "fbp", "inn": "fbn", "cin_p": "cfb_p", "cin_n": "cfb_n"}
 MIRROR.update({b: a for a, b in list(MIRROR.items())})
-
-
-# ---------------------------------------------------------------------------
-# Rows of units
-# ---------------------------------------------------------------------------
-class Row:
-    """Units side by side; a unit marked mirrored is flipped about its own axis."""
-
-    def __init__(self, x, y, units, mirrored=()):
-        y = snap(y)
-        self.places = []
-        for n, unit in enumerate(units):
-            if n in mirrored:
-                trans = db.DTrans(db.DTrans.M90, db.DVector(snap(x + unit.width), y))
-                strips = [snap(x + unit.width - s) for s in unit.strips]
-                gate = snap(x + unit.width - unit.gate_x)
-            else:
-                trans = db.DTrans(db.DVector(snap(x), y))
-                strips = [snap(x + s) for s in unit.strips]
-                gate = snap(x + unit.gate_x)
-            self.places.append({"unit": unit, "trans": trans, "strips": strips, "gate": gate})
-            x += unit.width + GAP
-        self.y = y
-        self.left = self.places[0]["strips"][0] - 0.15
-        self.right = x - GAP
-
-    def insert(self, cell):
-        for place in self.places:
-            cell.insert(db.DCellInstArray(place["unit"].cell.cell_index(), place["trans"]))
-
-
-def connect(drawing, cell, row, index, terminal, y):
-    """Via from a source or drain strip of a unit to the track at y."""
-    place = row.places[index]
-    strips = place["strips"]
-    for x in (strips[::2] if terminal == "source" else strips[1::2]):
-        drawing.via1(cell, x, row.y + y)
-
-
-def gate_stub(drawing, cell, row, index, y):
-    """Metal1 from a unit's gate strap to the track at y, with its via."""
-    place = row.places[index]
-    unit = place["unit"]
-    x = place["gate"]
-    drawing.box(cell, "m1", x - 0.15, row.y + unit.pad_y, x + 0.15, row.y + y)
-    drawing.via1(cell, x, row.y + y)
-
-
-def tie_dummy(drawing, cell, row, index, y):
-    for x in row.places[index]["strips"]:
-        drawing.via1(cell, x, row.y + y)
 
 
 # ---------------------------------------------------------------------------
@@ -201,8 +149,7 @@ def build():
     cascode_dummy = Unit(drawing, "gm_core_dummy_casc", "pmosHV", "20u", "1u", 1, dummy=True)
 
     def centred_row(y, units_in_row):
-        width = sum(unit.width for unit in units_in_row) + GAP * (len(units_in_row) - 1)
-        return Row(-width / 2, y, units_in_row, mirrored=(3, 4))
+        return Row.centred(y, units_in_row, mirrored=(3, 4))
 
     cascode_y = snap(channel + 2 * TRACK_STEP + 2.0 + 2.7)
     cascode_row = centred_row(cascode_y, [cascode_dummy, cascodes["A"], cascodes["B"],
