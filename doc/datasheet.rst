@@ -491,15 +491,15 @@ corner, within the range that the output pole and the swing allow.
    * - Figure
      - Value
    * - Area
-     - OUTPUT_AREA µm²
+     - 9,250 µm²
    * - Extracted wiring capacitance
-     - OUTPUT_WIRING fF
+     - 406 fF
    * - DRC
      - no error
    * - LVS
      - match
    * - Quiescent current of an output branch, mean ± 3σ
-     - OUTPUT_QUIESCENT, limit 1.3 µA to 345 µA
+     - 29.35 µA to 31.72 µA (slow), 41.51 µA to 44.07 µA (fast), limit 1.3 µA to 345 µA
 
 .. figure:: plots/output_stage_layout.png
 
@@ -521,15 +521,15 @@ corner.
    * - Figure
      - Value
    * - Area
-     - CASCODE_AREA µm²
+     - 22,958 µm²
    * - Extracted wiring capacitance
-     - CASCODE_WIRING fF
+     - 806 fF
    * - DRC
      - no error
    * - LVS
      - match
    * - Sink offset at the input, mean ± 3σ
-     - CASCODE_OFFSET, limit ±0.87 mV
+     - −0.605 mV to +0.623 mV (fast), limit ±0.87 mV
 
 .. figure:: plots/folded_cascode_layout.png
 
@@ -549,15 +549,15 @@ against VDD/2 over 30 samples at each corner.
    * - Figure
      - Value
    * - Area
-     - CMLOOP_AREA µm²
+     - 13,495 µm²
    * - Extracted wiring capacitance
-     - CMLOOP_WIRING fF
+     - 755 fF
    * - DRC
      - no error
    * - LVS
      - match
    * - Common-mode error, mean ± 3σ
-     - CMLOOP_ERROR, limit ±15 mV
+     - −5.73 mV to +11.00 mV (slow), limit ±15 mV
 
 .. figure:: plots/cm_loop_layout.png
 

@@ -224,19 +224,20 @@ and the model, and then the whole sign-off, and prints the pending list:
 CI runs `.ci/run`, which installs the Python packages, calls `make test` and
 prints its wall and user time. `make signoff` runs every configuration in
 signoff/ side by side and prints each report whole as its run ends:
-bolmira.toml (the amplifier, kind models), gm_core.toml and
-feedback_divider.toml (the drawn blocks, kind analog) and crossings.toml
-(the rows kept from the crossings). The amplifier's two configurations take
+bolmira.toml (the amplifier, kind models), gm_core.toml,
+feedback_divider.toml, output_stage.toml, folded_cascode.toml and
+cm_loop.toml (the drawn blocks, kind analog) and crossings.toml (the rows
+kept from the crossings). The amplifier's two configurations take
 their blocks, drawn layouts and benches from one included file,
 signoff/common/amplifier.toml. `make bridge-long` runs the bridge bench
 with conversions of 4096 CLK periods at the typical corner in range H, which
 takes about 35 minutes and is not part of sign-off.
 
-`make layout` writes the GDS of gm_core and feedback_divider into
-build/layout/, and `make layout-plot` redraws their pictures. `make
-extracted` writes the extracted netlist of every drawn block into
-build/extracted/ with `signoff extract`, and the divider's netlist with its
-coupling capacitance counted to ground, which the benches simulate.
+`make layout` writes the GDS of every drawn block into build/layout/, and
+`make layout-plot` redraws their pictures. `make extracted` writes the
+extracted netlist of every drawn block into build/extracted/ with `signoff
+extract`, and the divider's netlist with its coupling capacitance counted to
+ground, which the benches simulate.
 `make nodesets` regenerates the operating-point guesses of the DC and ac
 benches after a change to a block or a new layout key, from the netlists
 that sign-off simulates. `make logic` runs the sequencer's self-checking
@@ -252,7 +253,7 @@ The repository holds the following parts.
 | Folder | Contents |
 |---|---|
 | spice/ | Leaf blocks, the divider generator, the analog top, the simulation top and the lumping of extracted coupling |
-| layout/ | Layout scripts of gm_core and feedback_divider and their drawing module |
+| layout/ | Layout scripts of the drawn blocks and their drawing module |
 | rtl/ | Sequencer and its d_cosim wrapper |
 | logic/ | Sequencer testbench, reset test and their script |
 | flow/ | Stock-flow configuration, constraints and script of the sequencer |
