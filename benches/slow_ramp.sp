@@ -32,8 +32,10 @@ save outp outn
 * At the slow corner the chopper level shifter follows the sequencer only once
 * the logic supply reaches the threshold of its pull-downs, near 708 us, and
 * switches there with no breakpoint ahead. With steps of up to 1 us the run
-* stopped at that switch with "timestep too small", so steps are held to 0.5 us.
-tran 0.5u $&stop_time
+* stopped at that switch with "timestep too small", and with steps of up to
+* 0.5 us it stopped there again once the output stage, the folded cascode and
+* cm_loop were simulated from their layouts, so steps are held to 0.25 us.
+tran 0.25u $&stop_time
 wrdata slow_ramp.dat v(outp) v(outn)
 let timepoints = length(time)
 echo "# timepoints $&timepoints"
