@@ -2,10 +2,11 @@
 * ---------------------------------------------------------------------------
 * output_stage_quiescent.sp    Outp branch current at balance, no load
 * ---------------------------------------------------------------------------
-* The outp half is then held off from the bench side, its X nodes tied to
-* the rails through 1 ohm from supplies of their own. The step of the VDD
-* current between the two operating points is the outp branch current,
-* since the extracted netlist has no device names to probe.
+* After the balanced operating point the outp half is held off from the
+* bench side, its X nodes tied to the rails through 1 ohm from supplies of
+* their own. The step of the VDD current between the two operating points
+* is the outp branch current, since the extracted netlist has no device
+* names to probe.
 
 .param hold = 0
 

@@ -110,13 +110,14 @@ pins.
 4. Electrical characteristics
 -----------------------------
 
-Every figure below comes from the sign-off run of CI on revision e6349c9
+Every figure below comes from the sign-off run of CI on revision 08e7a99
 (``signoff run signoff/bolmira.toml``). The source column says which
-netlist made it. In every transistor figure gm_core and feedback_divider
-are simulated from their drawn and extracted layouts, the divider with its
-coupling capacitance counted to ground, while the other five blocks are
-schematics with estimated wire loads. No figure yet comes from a wholly
-extracted amplifier. Model means the Python model in model/, fed by block
+netlist made it. In every transistor figure gm_core, feedback_divider,
+output_stage, folded_cascode and cm_loop are simulated from their drawn and
+extracted layouts, the divider with its coupling capacitance counted to
+ground, while bias and clock_driver are schematics with estimated wire
+loads, which the column gives as five blocks extracted. No figure yet comes
+from a wholly extracted amplifier. Model means the Python model in model/, fed by block
 simulations of the same mismatch sample. Each figure is the
 worst over the corners tt (3.3 V, 27 °C), slow (ss, 3.0 V, −20 °C, wcs
 passives) and fast (ff, 3.6 V, 85 °C, bcs passives), with the corner that
@@ -146,139 +147,140 @@ unless the conditions say otherwise.
      - Design
    * - Gain error after DEM
      - Mean of both DEM states, ±full scale, mismatch
-     - −0.129 % (fast)
-     - −0.050 % (fast)
+     - −0.086 % (fast)
+     - −0.037 % (fast)
      - ±0.25 %
-     - gm_core and divider extracted
+     - Five blocks extracted
    * - Gain error, mean and σ of 10 samples
      - Worst corner
-     - −0.049 %, 0.027 % (fast)
-     - −0.013 %, 0.013 % (fast)
+     - −0.041 %, 0.015 % (fast)
+     - −0.010 %, 0.009 % (fast)
      -
-     - gm_core and divider extracted
+     - Five blocks extracted
    * - Gain error of the model
      - Long DEM-averaged records, 3 samples
-     - +0.047 % (slow)
-     - −0.029 % (fast)
+     - −0.043 % (fast)
+     - −0.016 % (fast)
      - ±0.25 %
      - Model
    * - Model against transistors
      - Same sample, absolute difference
-     - 0.0072 % (slow), the larger of both ranges
+     - 0.0069 % (slow), the larger of both ranges
      -
      - 0.05 %
-     - Model, and gm_core and divider extracted
+     - Model, and five blocks extracted
    * - Pressure step error
      - Whole circuit with the sequencer, DEM pair after the step
-     - −0.048 % (fast)
-     - −0.0087 % (fast)
+     - −0.035 % (fast)
+     - −0.0054 % (fast)
      - ±0.25 %
-     - gm_core and divider extracted
+     - Five blocks extracted
    * - Gain error with the 3σ offset ripple
      - 3.0 V, slow
-     - +0.012 %
-     - +0.035 %
+     - +0.014 %
+     - +0.036 %
      - ±0.25 %
-     - gm_core and divider extracted
+     - Five blocks extracted
    * - Input offset after chopping
      - DEM-averaged, mismatch
-     - 16.2 µV (tt)
+     - −10.1 µV (fast)
      -
      - ±40 µV
-     - gm_core and divider extracted
+     - Five blocks extracted
    * - INL
      - Endpoint line, ppm of the 3 V output span
-     - 1.7 ppm (fast)
+     - 1.3 ppm (fast)
      -
      - 500 ppm
-     - gm_core and divider extracted
+     - Five blocks extracted
    * - Input noise density
      - 25 kHz, .noise with the choppers held, bridge included
-     - 35.0 nV/√Hz (fast)
+     - 34.5 nV/√Hz (fast)
      -
      - 40 nV/√Hz
-     - gm_core and divider extracted
+     - Five blocks extracted
    * - Phase margin
      - ADC load of 3 pF a side
-     - 84.2° (fast)
-     - 61.1° (fast)
+     - 84.1° (fast)
+     - 60.7° (fast)
      - 50°
-     - gm_core and divider extracted
+     - Five blocks extracted
    * - Phase margin of the common-mode loop
      - ADC load
-     - 54.7° (fast)
+     - 52.6° (fast)
      -
      - 50°
-     - gm_core and divider extracted
+     - Five blocks extracted
    * - Start-up time
      - From a 10 µs supply ramp, half of full scale
-     - 11.8 µs (tt)
-     - 10.9 µs (tt)
+     - 13.3 µs (tt)
+     - 13.0 µs (fast)
      - 20 µs
-     - gm_core and divider extracted
+     - Five blocks extracted
    * - Recovery from both outputs at VDD
      - Release, range H
-     - 6.0 µs (slow)
+     - 5.9 µs (slow)
      -
      - 20 µs
-     - gm_core and divider extracted
+     - Five blocks extracted
    * - Settling after a slow supply ramp
      - 1 ms ramp, EN tied to VDD_LOGIC, half of full scale, from the end of
        the ramp
      -
-     - −10.4 µs (slow)
+     - −10.3 µs (slow)
      - 20 µs
-     - gm_core and divider extracted
+     - Five blocks extracted
    * - Supply current
      - 3.3 V, 27 °C
-     - 168.4 µA
+     - 168.7 µA
      -
      - 300 µA
-     - gm_core and divider extracted
+     - Five blocks extracted
    * - Power-down current
      - EN low after operation, mean over 100 µs
-     - 4.5 nA (fast)
+     - 4.7 nA (fast)
      -
      - 1 µA
-     - gm_core and divider extracted
+     - Five blocks extracted
    * - Input bias current
      - Chopping, mean of INP and INN
      - 0.020 nA (tt)
      -
      - 1 nA
-     - gm_core and divider extracted
+     - Five blocks extracted
    * - Differential input impedance
      - Chopping at 25 kHz
      - 21.1 MOhm (fast)
      -
      - 10 MOhm min
-     - gm_core and divider extracted
+     - Five blocks extracted
    * - Supply rejection at DC
      - Chopping, input-referred, 3 samples at tt
-     - 135 dB (tt)
+     - 136 dB (tt)
      -
      - 80 dB min
-     - gm_core and divider extracted
+     - Five blocks extracted
    * - Gain change over input common mode
      - 1.2 V to 1.7 V at 3.3 V
      - 0.039 % (tt)
      -
      - 0.05 % (stretch)
-     - gm_core and divider extracted
+     - Five blocks extracted
    * - Gain drift
      - −20 °C to 85 °C
-     - 4.2 ppm/°C (fast)
+     - 3.2 ppm/°C (fast)
      -
      - 10 ppm/°C (stretch)
-     - gm_core and divider extracted
+     - Five blocks extracted
 
 The input bias current, the input impedance, the supply rejection, the
 power-down current, the recovery, the settling after a slow supply ramp and
 the gain error with the offset ripple are the project's own rows, with the
 limits that this table gives. The outputs follow VDD/2 up a slow ramp and
 settle before it ends, so that figure is negative. It is signed off at the
-slow corner. Outside CI it read −8.74 µs at fast, and at tt the transient
-stopped while EN was low, where a level shifter resolves from its power-up
+slow corner. Outside CI it read −8.74 µs at fast before the output stage,
+the folded cascode and cm_loop were drawn, and at tt the transient stops
+while EN is low, where a level shifter resolves from its power-up
 state (design notes, items 27, 28 and 31). The
 supply rejection of a circuit without mismatch is not finite, so it is read
 on mismatch samples. The power-down current includes about 2 nA that the
@@ -370,8 +372,8 @@ the sequencer is known.
 -----------------
 
 The curves come from the run folders of the same CI run at the typical
-corner, with gm_core and feedback_divider extracted, and ``make plots``
-draws them with the generators in doc/plots/.
+corner, with five blocks extracted, and ``make plots`` draws them with the
+generators in doc/plots/.
 
 .. figure:: plots/transfer_inl.png
 
@@ -577,24 +579,25 @@ violation is left after detailed routing.
 ---------------
 
 ``signoff run`` judges every row of the specification and the project's own
-rows on each configuration in signoff/. In the CI run of e6349c9 the
-amplifier, gm_core, feedback_divider and the crossings configurations each
-ended SIGNOFF PASS. The list of open items (signoff/pending) holds three
-rows of the project's own: the slow supply ramp at tt, which stops while EN
-is low, the CI time, which is over its budget on the slowest machine seen,
-and the operating-point guesses, which were settled with the divider as a
-schematic. The sequencer's testbench found no failed check against its
+rows on each configuration in signoff/. In the CI run of 08e7a99 the
+amplifier, the crossings and the five drawn blocks (gm_core,
+feedback_divider, output_stage, folded_cascode and cm_loop) each ended
+SIGNOFF PASS. The list of open items (signoff/pending) holds three rows of
+the project's own: the slow supply ramp at tt, which stops while EN is low,
+the CI time, which is over its budget on the slowest machine seen, and the
+common-mode phase margin at fast, which keeps 2.6° above its limit where
+5° are wanted. The sequencer's testbench found no failed check against its
 reference model, and the reset test no unknown output after three CLK
 rising edges. Four planted faults were each caught: a wrong output-stage
-reference width (supply current), one range H sense unit of the divider
-drawn longer in its layout script (model gain error of range H at tt), a restart
-on the second CLK edge (logic bench), and a tap ring of gm_core tied to the
-other pair's tail (LVS).
+reference width drawn in its layout script (supply current), one range H
+sense unit of the divider drawn longer in its layout script (model gain
+error of range H at tt), a restart on the second CLK edge (logic bench),
+and a tap ring of gm_core tied to the other pair's tail (LVS).
 
 The eight crossings of process, supply, temperature and passives that the
 locked corners leave out were run once on the schematic without mismatch,
 and met every row (design notes, item 19). They were not run again with the
-divider drawn, except the recovery row kept in signoff/crossings.toml. The
+blocks drawn, except the recovery row kept in signoff/crossings.toml. The
 conversions of 4096 CLK periods that the ADC runs were simulated once,
 outside sign-off, at the typical corner in range H with the schematic
 divider, and read a pressure step error of −0.0073 %. The noise figure is an

@@ -1683,3 +1683,77 @@ stability bench on these guesses reads 84.20°, 61.23° and 56.47° at tt,
 (``signoff sim signoff/bolmira.toml stability --corner C --samples 0``),
 with every operating point at VDD/2 within the bench's 50 mV.
 
+41. CPU time with five blocks extracted
+---------------------------------------
+
+One transfer run at tt without samples was timed before each layout key
+landed, against a run of the same tree without it, both started at once
+(``signoff sim signoff/bolmira.toml transfer --corner tt --samples 0``).
+The table gives the analysis time and the timepoints of each pair, on a
+machine shared with two to six other runs, so that only a pair compares.
+
+===================================  =======  =======  ============================
+Block extracted                      Without  With     Timepoints, without and with
+===================================  =======  =======  ============================
+output_stage                         156.6 s  158.0 s  6,368 and 6,337
+folded_cascode                       156.6 s  154.2 s  6,368 and 6,379
+cm_loop                              197.5 s  221.7 s  6,234 and 6,239
+cm_loop, coupling counted to ground  218.4 s  224.0 s  6,239 and 6,234
+===================================  =======  =======  ============================
+
+The output stage and the folded cascode cost nothing measurable. cm_loop
+costs about a tenth more per timepoint at the same timepoints. Its
+extraction holds 41 devices for the schematic's 9, among them the sixteen
+series rhigh units of the reference resistors, each a model with inner nodes
+of its own, and 162 capacitors. Counting its coupling to ground did not
+help (last row, where the first column is the extraction as Magic writes
+it), so cm_loop is simulated from its extraction as it is. Five runs at once
+of the same tree with every block as a schematic, with cm_loop alone a
+schematic, and with all five extracted took 187.9 s, 202.6 s and 212.7 s
+at 6,263, 6,234 and 6,239 timepoints, 13 % more per timepoint in all.
+
+The CI run of revision 08e7a99 with five blocks extracted took 36.8
+minutes of wall time and 244.3 CPU-minutes of user time on 8 cores, against
+30.6 minutes and 199.8 CPU-minutes in the CI run of e6349c9 with two blocks
+extracted. Its 30 transfer runs averaged 254 s of analysis at 183,833
+timepoints in all, against 198 s at 185,716, so the budget of 170
+CPU-minutes on the review machine, scaled by the transfer runs, is 226
+CPU-minutes and CI is 8 % over it. The first CI run with five blocks
+extracted (ebd4cee, stopped at the slow ramp, item 42) took 39.2 minutes and
+266.7 CPU-minutes, with transfer runs of 306 s on average at the same
+timepoints. Its first eight transfer runs, at tt, shared the machine with
+the six other configurations and took 326 s to 377 s, and the same runs
+took 263 s to 292 s at fast, when the amplifier ran alone. The table gives
+the largest items of the CI run of 08e7a99 by ngspice's analysis time.
+
+=========================  ====  ===========  ==========
+Bench                      Runs  Timepoints   Analysis
+=========================  ====  ===========  ==========
+transfer                   30    183,833      127.2 min
+start-up                   3     not counted  12.2 min
+input                      3     20,362       11.7 min
+bridge                     6     18,243       11.4 min
+slow ramp                  1     17,392       8.3 min
+supply rejection           3     11,964       7.7 min
+recovery                   3     11,253       6.5 min
+power-down                 3     10,638       6.2 min
+full-scale offset          1     6,081        3.5 min
+=========================  ====  ===========  ==========
+
+The configurations of the five drawn blocks each ended within 2 minutes of
+wall time, side by side with the amplifier, and the crossings within 5
+minutes. The amplifier's tail of project rows sets the wall time. CI stays
+over its budget and on the pending list.
+
+42. Slow ramp with five blocks extracted
+----------------------------------------
+
+In the first CI run with five blocks extracted (revision ebd4cee) the slow
+ramp at slow stopped with "timestep too small" at node inp at 708.0 us,
+where the chopper level shifter switches once the logic supply reaches the
+threshold of its pull-downs (item 27). The run was repeated with steps of
+up to 0.5 us, 0.35 us and 0.25 us. The first stopped at the same time, and
+the other two ran to the end with -10.335 us, at 16,399 and 17,392
+timepoints in 515 s and 542 s of analysis. The bench holds its steps to
+0.25 us. The switch comes from the undefined power-up state of the level
+shifters (W14 in the review), which the clock driver's drawing is to mend.

@@ -343,11 +343,11 @@ The plan for drawing every block and the macro was reviewed once (V6 to
 V10), and the finished specification was reviewed against its netlists and a
 CI run on a second machine (W9 to W12, of which W10 to W12 stand in section
 5 with the runs that later covered them). V6 to V10 apply to each block as it
-is drawn. gm_core and feedback_divider are drawn, and output_stage,
-folded_cascode, cm_loop, bias, clock_driver and the macro cfia are still to
+is drawn. gm_core, feedback_divider, output_stage, folded_cascode and
+cm_loop are drawn, and bias, clock_driver and the macro cfia are still to
 come. The table gives each finding with the run that covers it. Figures come
-from the CI run of revision 06b0386 with gm_core and feedback_divider
-extracted, unless a row names another run.
+from the CI run of revision 08e7a99 with those five blocks extracted,
+unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -365,33 +365,43 @@ extracted, unless a row names another run.
      - Done for feedback_divider: the range H sense unit fault draws the
        longer unit in layout/feedback_divider.py with the generator and
        netlist, and its build makes the extraction again
-       (``make extracted``). To come for output_stage, whose reference
-       width fault still patches the schematic.
-     - Both circuit faults caught in the CI run: model_gain_error_h from
-       −0.61 % to −0.72 % in all 9 runs with the longer unit drawn, and
-       supply_current at 629.6 µA.
+       (``make extracted``). Done for output_stage: the reference width
+       fault draws both halves of XMRP1 narrower in
+       layout/output_stage.py and in the schematic, and its build draws the
+       layout again (``make layout``), from which signoff extracts the
+       stage.
+     - Both circuit faults caught in the CI run: model_gain_error_h_tt at
+       −0.637 % with the longer unit drawn, and supply_current at
+       597.0 µA with the narrower reference drawn.
    * - V7
      - The operating-point guesses name nodes that extraction removes.
      - serious
      - benches/nodeset.py settles the netlists that sign-off simulates and
        writes only their nets, and tests/test_nodeset.py fails on any guess
-       that names a node of no bench netlist. Done for gm_core and
-       feedback_divider, to come for the other blocks.
+       that names a node of no bench netlist. Done for gm_core,
+       feedback_divider, output_stage, folded_cascode and cm_loop. The
+       settling runs use KLU, with which the run that had stalled at fs,
+       3.0 V, −20 °C on the divider's extraction ends in 43 s (design
+       notes, item 40).
      - pytest: every guess names a node, and a guess of a node inside a
-       capacitor fails. The guesses were settled with the divider as a
-       schematic, because the regeneration on its extraction stalled at
-       fs, 3.0 V, −20 °C (design notes, item 26, and signoff/pending).
-       The stability and noise benches printed their figures at every
-       corner in the CI run, which they do only with the outputs at VDD/2.
+       capacitor fails. ``make nodesets`` settled all 44 runs on the five
+       extracted blocks without a repeat from zero. The stability and noise
+       benches printed their figures at every corner in the CI run, which
+       they do only with the outputs at VDD/2.
    * - V8
      - Block rows at their own 3σ fail by chance.
      - serious
      - Block rows run 30 DC samples. The divider's range H halves grew to 5
-       by 5 units and its range L parts to 20 by 5. To come for the
-       folded-cascode sinks and the other blocks.
+       by 5 units and its range L parts to 20 by 5. The folded-cascode sinks
+       grew to 100.8 um by 21 um (2,117 um²), and cm_loop's reference
+       resistors to 3 um by 720 um and its sense pair to twice its area
+       (design notes, items 37 and 38). To come for bias and clock_driver.
      - signoff/feedback_divider.toml: ratio_h within −0.052 % and
        +0.054 % and ratio_l within −0.029 % and +0.033 % at every corner,
-       against 0.09 % and 0.05 %, each with more than a fifth to spare.
+       against 0.09 % and 0.05 %. Sink offset at most 0.623 mV (fast)
+       against 0.87 mV, cm_loop's error at most 11.00 mV (slow) against
+       15 mV, and the output branch between 29.35 µA and 44.07 µA
+       against 1.3 µA to 345 µA. Each keeps more than a fifth to spare.
    * - V9
      - The wiring between blocks would vanish from the locked rows.
      - serious
@@ -399,25 +409,32 @@ extracted, unless a row names another run.
        next blocks, moved from the divider's schematic into
        benches/wire_loads.spice, which cfia and the block-level benches
        instantiate and LVS never reads. crossings.toml has the divider's
-       layout key. The other blocks keep theirs until drawn, and the macro's
-       margins come with the macro.
-     - stability at every corner: 84.17°, 61.09° and 54.68° at fast for
-       range H, range L and the common-mode loop, against 84.96°, 64.53°
-       and 55.42° with the divider as a schematic (``signoff sim`` on
-       d8a8b22). The common-mode margin keeps 4.7° above its limit.
+       layout key. The loads of the outputs, folding nodes, X nodes, cmc
+       and the cm_loop sense gate moved there with their blocks (V11).
+       Bias keeps its loads until drawn, and the macro's margins come with
+       the macro.
+     - stability at every corner: 84.09°, 60.73° and 52.55° at fast for
+       range H, range L and the common-mode loop, against 84.17°, 61.09° and
+       54.68° in the CI run of e6349c9 with two blocks extracted. The
+       common-mode margin keeps 2.55° above its limit, where 5° are wanted
+       (design notes, item 39, and signoff/pending).
    * - V10
      - The CPU budget of the drawn blocks.
      - serious
-     - The transfer run at tt was timed before the divider's layout key
-       landed. Magic's extraction with 2,300 coupling capacitors made
+     - The transfer run at tt was timed before the layout key of the
+       divider, and of each block after it, landed. Magic's extraction with 2,300 coupling capacitors made
        ngspice's default solver take minutes for one operating point, so
        the divider is simulated from its extraction with the coupling
        counted to ground on both nets and the dummies left out (design
        notes, item 29).
      - Transfer at tt without samples: 109 s with the schematic divider,
        496 s with Magic's extraction, 309 s with it and KLU, 163 s lumped
-       (design notes, item 29). The CI run took 204.9 CPU-minutes with
-       both blocks extracted.
+       (design notes, item 29). Before their keys landed: 158.0 s with the
+       output stage extracted and 154.2 s with the folded cascode against
+       156.6 s, and 221.7 s with cm_loop against 197.5 s, at the same
+       number of timepoints (design notes, item 41). The CI run of 08e7a99
+       took 244.3 CPU-minutes and 36.8 minutes of wall time with five
+       blocks extracted.
    * - W9
      - The whole-circuit transient runs only where the bench knows when EN
        is released.
@@ -427,8 +444,9 @@ extracted, unless a row names another run.
        its breakpoints ahead of the sequencer's own edges from the ramp time
        (design notes, items 27 and 31). benches/slow_ramp.sp ramps both
        supplies over 1 ms with EN tied to the logic supply.
-     - slow_ramp at slow: settled 10.45 us before the end of the ramp.
-       Outside CI at tt the run stops at 463.5 us while EN is low, where the
+     - slow_ramp at slow: settled 10.33 us before the end of the ramp in
+       the CI run of 08e7a99, with steps held to 0.25 us since the five
+       blocks were extracted (design notes, item 42). Outside CI at tt the run stops at 463.5 us while EN is low, where the
        chopper level shifter resolves from its power-up state (design
        notes, item 28). It is a listed miss in signoff/pending. At fast the
        slow ramp read −8.74 us.
@@ -440,10 +458,12 @@ The landing that drew feedback_divider was reviewed against its netlists, a
 clean-clone CI run on the review machine and further whole-circuit runs
 (W10 to W15), and the plan for the remaining blocks and the macro was
 reviewed once (V11 to V15). The table gives the findings that the CI work
-covers, with the run and result of each. W14, W15, V11 and V13 to V15 come
-with the blocks and the macro. Figures come from the CI run of revision
-e6349c9 with gm_core and feedback_divider extracted and five schematics,
-unless a row names another run.
+covers, with the run and result of each. V11, V14 and V15 came with the
+output stage, the folded cascode and cm_loop, and W14, W15 and V13 come with
+bias, the clock driver and the macro. Figures of W10 to W13 and V12 come
+from the CI run of revision e6349c9 with gm_core and feedback_divider
+extracted and five schematics, and those of V11, V14 and V15 from the CI
+run of 08e7a99 with five blocks extracted, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -512,3 +532,38 @@ unless a row names another run.
        defined power-up state.
      - As W11. The slow ramp took 7.6 minutes at slow in the CI run, and
        -10.45 us.
+   * - V11
+     - The loads on nets between blocks sit in the block schematics.
+     - serious
+     - The loads of the outputs (100 fF each), the folding nodes (30 fF),
+       xp_p and xp_n (20 fF), cmc (50 fF) and the cm_loop sense gate
+       (20 fF) moved into benches/wire_loads.spice with the output stage,
+       the folded cascode and cm_loop, and the stability and model decks
+       instantiate it as cfia does (design notes, item 35). The five bias
+       lines move with bias.
+     - tests/test_wire_loads.py: no drawn block holds an ideal capacitor,
+       every net of cfia and of both block-built decks carries the load it
+       had before the move, and both decks have the instances of cfia.
+       The stability bench gave the same margins to the fourth decimal
+       before and after the move.
+   * - V14
+     - A fault on a lumped block would miss its own netlist.
+     - serious
+     - make/extracted.mk lumps every block whose cell names a lumped
+       netlist, by one rule. The output stage is simulated from the layout
+       that signoff extracts itself, so its fault draws the layout again
+       (``make layout``). The kit's PCell library wrote its preprocessed
+       modules under fixed names in the temporary folder, so two fault
+       builds at once could read each other's files, and each drawing now
+       has a folder of its own.
+     - Both circuit faults caught in the CI run (V6). The five layouts
+       drawn at once gave the same geometry as drawn one at a time.
+   * - V15
+     - The sinks as planned leave less than a fifth to spare.
+     - minor
+     - The sinks are 100.8 um by 21 um, 2,117 um², in four fingers of
+       25.2 um, sized for the narrow-width effect of the drawn fingers
+       against the bias diode (design notes, item 37).
+     - signoff/folded_cascode.toml: at most 0.623 mV at fast against
+       0.87 mV, 28 % to spare. The range L margin moved by at most 0.23°
+       with the larger drain capacitance.

@@ -35,7 +35,7 @@ def main() -> None:
         axis.grid(linewidth=0.3)
 
     axes[-1].set_xlabel("time (ms)")
-    figure.suptitle(f"Bridge pressure step, whole circuit, extracted gm_core and divider, {args.corner}", fontsize=10)
+    figure.suptitle(f"Bridge pressure step, whole circuit, five blocks extracted, {args.corner}", fontsize=10)
     figure.tight_layout()
     figure.savefig(args.output, dpi=80)
 

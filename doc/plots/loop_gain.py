@@ -30,7 +30,7 @@ def main() -> None:
     lower.set_xlim(10, 1e8)
     lower.set_xlabel("frequency (Hz)")
     lower.grid(linewidth=0.3)
-    figure.suptitle(f"Loop gains with the ADC load, extracted gm_core and divider, {args.corner}", fontsize=10)
+    figure.suptitle(f"Loop gains with the ADC load, five blocks extracted, {args.corner}", fontsize=10)
     figure.tight_layout()
     figure.savefig(args.output, dpi=80)
 

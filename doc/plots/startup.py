@@ -32,7 +32,7 @@ def main() -> None:
     axis.set_ylabel("V")
     axis.legend(fontsize=8, loc="lower right")
     axis.grid(linewidth=0.3)
-    axis.set_title(f"Start-up in range L at half of full scale, whole circuit, extracted gm_core and divider, {args.corner}",
+    axis.set_title(f"Start-up in range L at half of full scale, whole circuit, five blocks extracted, {args.corner}",
                    fontsize=9)
     figure.tight_layout()
     figure.savefig(args.output, dpi=80)

@@ -32,7 +32,7 @@ def main() -> None:
     lower.set_ylabel("INL (ppm of 3 V)")
     lower.set_xlabel("differential input (mV)")
     lower.grid(linewidth=0.3)
-    figure.suptitle(f"Range H transfer, mean of both chopper states, extracted gm_core and divider, {args.corner}",
+    figure.suptitle(f"Range H transfer, mean of both chopper states, five blocks extracted, {args.corner}",
                     fontsize=10)
     figure.tight_layout()
     figure.savefig(args.output, dpi=80)
