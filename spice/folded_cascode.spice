@@ -13,8 +13,9 @@
 * ---------------------------------------------------------------------------
 * Each sink is drawn as four 25.2 um fingers. Against the 5.33 um bias diode
 * the wider fingers carry 4 % more current for their W/L, so W is 100.8 um
-* and not 15 times 7 um. A sink error lands on the common-mode loop, which
-* moves the output common mode by about 40 mV for each microampere.
+* and not the 105 um of 15 times the diode's W/L. A sink error lands on the
+* common-mode loop, which moves the output common mode by 140 mV to 180 mV
+* for each microampere a side.
 XMS1  fold_p nbias vss vss sg13_hv_nmos w=100.8u l=21u ng=4  ; 30 uA at gm/ID 5, 2117 um2 for 0.67 mV (3 sigma) at the input
 XMS2  fold_n nbias vss vss sg13_hv_nmos w=100.8u l=21u ng=4
 
