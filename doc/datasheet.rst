@@ -100,6 +100,17 @@ every restart, and the mean of the readings of two successive conversions (a
 DEM pair) is the amplifier's output, free of the Gm mismatch of the pairs to
 first order.
 
+The ADC resets each 3 pF sampling capacitor to VDD/2 and connects it to the
+output for at least the second half of the chopper half-period before each
+sample, as the sign-off benches do, and every figure of section 4 holds for
+that. In those benches the reset switch is closed from 0.1 µs to 9.9 µs after
+each chopper edge and the track switch from 10 µs after it to 0.1 µs before
+the next edge, so each sample, taken 0.2 µs before that edge, follows 9.8 µs
+of track. Each switch is a CMOS pair of a 10 µm NMOS and a 20 µm PMOS, both
+0.45 µm long. With a track of one or two CLK periods the output has not
+settled at the sample from the charge that it shares with the reset
+capacitor, and the range H gain error fails its limit.
+
 The noise figure of section 4 is an estimate from .noise of the amplifier
 with its choppers held in one state, because ngspice has no periodic noise
 analysis. The input impedance at the chopping frequency is that of the pair
@@ -332,6 +343,11 @@ meet.
      - 32·j
      - 32·j
      - CLK periods
+   * - Track of the sampling capacitor before sample j, after its reset to
+       VDD/2
+     - 9.8
+     -
+     - µs
    * - RANGE set before the CONV rising edge of its conversion
      - 0
      -

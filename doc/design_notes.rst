@@ -1757,3 +1757,34 @@ the other two ran to the end with -10.335 us, at 16,399 and 17,392
 timepoints in 515 s and 542 s of analysis. The bench holds its steps to
 0.25 us. The switch comes from the undefined power-up state of the level
 shifters (W14 in the review), which the clock driver's drawing is to mend.
+
+43. Track time of the ADC
+-------------------------
+
+The datasheet gave the sampling instants and the 3 pF load of each output,
+but not how long the ADC connects its sampling capacitor to the output
+before a sample, nor the level to which it resets the capacitor. The
+transfer and bridge benches, which give the gain figures, reset the
+capacitor to VDD/2 in the first half of each chopper half-period and track
+in the second, 9.8 us before the sample, so no sign-off run could show a
+shorter track. A whole-circuit run outside the
+project's benches used the sequencer, range H, a 10 us supply ramp, the
+bridge stepped from -15 mV to +15 mV at a restart and one mismatch sample,
+and drove each 3 pF capacitor through a CMOS switch (NMOS 5 um, PMOS 10 um,
+both 0.45 um long), reset to VDD/2 until the track began. The table gives
+the gain error of its step against the track that ends at each sample.
+
+=========================  ==============  ===============
+Track before each sample   tt              ss, 3.0 V, 85 C
+=========================  ==============  ===============
+1 CLK period (0.625 us)    +0.64 %         +0.72 %
+2 CLK periods (1.25 us)    not run         +0.39 %
+4 CLK periods (2.5 us)     +0.06 %         +0.12 %
+=========================  ==============  ===============
+
+The error is in the amplifier's own output at the sample, which has not
+recovered from the charge that it shares with the reset capacitor. The deck
+of that run is not in the project, and its record does not say whether its
+blocks were schematics or extracted layouts. The datasheet now gives the
+benches' track of 9.8 us after a reset to VDD/2 as the ADC's minimum, and
+states that a track of one or two CLK periods fails the gain error limit.

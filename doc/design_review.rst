@@ -567,3 +567,26 @@ run of 08e7a99 with five blocks extracted, unless a row names another run.
      - signoff/folded_cascode.toml: at most 0.623 mV at fast against
        0.87 mV, 28 % to spare. The range L margin moved by at most 0.23°
        with the larger drain capacitance.
+
+6. Findings after sign-off
+--------------------------
+
+One failing case was found after sign-off, outside the reviews. The table
+gives it with its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - D1
+     - Tracking one or two CLK periods fails the gain error, and the
+       datasheet gave no track.
+     - serious
+     - The datasheet gives the benches' 9.8 us track from VDD/2 (design
+       notes, item 43).
+     - transfer and bridge, gain rows met
