@@ -1767,12 +1767,12 @@ before a sample, nor the level to which it resets the capacitor. The
 transfer and bridge benches, which give the gain figures, reset the
 capacitor to VDD/2 in the first half of each chopper half-period and track
 in the second, 9.8 us before the sample, so no sign-off run could show a
-shorter track. A whole-circuit run outside the
-project's benches used the sequencer, range H, a 10 us supply ramp, the
-bridge stepped from -15 mV to +15 mV at a restart and one mismatch sample,
-and drove each 3 pF capacitor through a CMOS switch (NMOS 5 um, PMOS 10 um,
-both 0.45 um long), reset to VDD/2 until the track began. The table gives
-the gain error of its step against the track that ends at each sample.
+shorter track. A whole-circuit run outside the project's benches used the
+sequencer, range H, a 10 us supply ramp, the bridge stepped from -15 mV to
++15 mV at a restart and one mismatch sample, and drove each 3 pF capacitor
+through a CMOS switch (NMOS 5 um, PMOS 10 um, both 0.45 um long), reset to
+VDD/2 until the track began. The table gives the gain error of its step
+against the track that ends at each sample.
 
 =========================  ==============  ===============
 Track before each sample   tt              ss, 3.0 V, 85 C

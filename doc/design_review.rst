@@ -572,7 +572,7 @@ run of 08e7a99 with five blocks extracted, unless a row names another run.
 --------------------------
 
 One failing case was found after sign-off, outside the reviews. The table
-gives it with its fix.
+gives it with its fix, and its result comes from the CI run of 08e7a99.
 
 .. list-table::
    :header-rows: 1
